@@ -1,0 +1,1 @@
+"""Measurement and model scripts of the delta-sigma modulator."""

@@ -1,0 +1,77 @@
+"""Whole modulator at a DC input: sinc2 density over 500 cycles on transistors."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sdm import density, waveform
+
+ROOT = Path(__file__).resolve().parent.parent
+SETTLE = 20
+CYCLES = 500
+RESET_RELEASE = 0.6075e-6
+PERIOD = 10e-9
+
+
+def write_deck(folder, vin):
+    stop = RESET_RELEASE + (SETTLE + CYCLES + 2) * PERIOD
+    deck = folder / "dc.sp"
+    deck.write_text(f"""* Modulator at a DC input
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/circuits/sdm_core.spice
+.include {ROOT}/benches/modulator.inc
+.include {ROOT}/benches/trimcode.inc
+.include {ROOT}/benches/clocking.inc
+.param trst={RESET_RELEASE}
+
+* DC input through the source impedance
+vinp inp_s 0 {{vcm+{vin / 2}}}
+rinp inp_s inp 100
+vinn inn_s 0 {{vcm-{vin / 2}}}
+rinn inn_s inn 100
+
+.save v(d) v(clkd)
+.option klu
+.tran 0.2n {stop}
+.control
+run
+set wr_singlescale
+wrdata dc_bits.txt v(d) v(clkd)
+rusage totaltime
+.endc
+.end
+""")
+    return deck
+
+
+def transistor_density(folder, vin, vdd):
+    deck = write_deck(folder, vin)
+    print(f"simulating {deck} at vin = {vin} V")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    (folder / "dc.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "error" in done.stdout.lower().replace("reltol", ""):
+        raise SystemExit(f"ngspice failed on {deck}; see {folder / 'dc.log'}")
+    time, (data, clock) = waveform.read_wrdata(folder / "dc_bits.txt", 2)
+    edges, bits = waveform.sample_bits(time, data, clock, vdd / 2)
+    after = bits[edges > RESET_RELEASE]
+    if after.size < SETTLE + CYCLES:
+        raise SystemExit(f"{after.size} decisions after the reset release, {SETTLE + CYCLES} needed")
+    return density.ones_density(after[SETTLE:SETTLE + CYCLES], (CYCLES + 1) // 2)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vin = float(os.environ["SIGNOFF_VIN"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    measured = transistor_density(folder, vin, vdd)
+    print(f"density = {measured:.5f}")
+    print(f"ideal_density = {density.ideal_density(vin):.5f}")
+    print(f"transfer_error_pct_fs = {density.transfer_error_pct_fs(measured, vin):.3f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
