@@ -91,6 +91,24 @@ Transient at 7.4 CPU-minutes per microsecond
    m = mult = 2^k (the kit scales its mismatch by 1/sqrt(mult), so each bit keeps the statistics of its units)
    and KLU bring it to about 1.1 CPU-minutes per microsecond at tt.
 
+Integrator switches off at ss_cold
+   Regular-Vt transmission gates near VCM at ss, -40 C, 1.62 V measured 55 kohm (NMOS) and 240 kohm (PMOS), so
+   the integrators barely moved charge. The DC transfer error reached 25% of full scale and the settling step came
+   out at a third of its size. Both integrators use lvt transmission gates now (4/0.15 and 8/0.35 in the first,
+   half in the second), about 2.5 kohm at ss_cold, and the DC error there is 3.4%.
+
+Integrator reset leaving 140 mV with the clock running
+   A reset switch of 1/2 um could not pass each cycle's sampled charge, so the first integrator held a
+   D-dependent output while in reset. The reset switch is 4/8 um in the first integrator and 2/4 um in the second.
+
+First integrator settling
+   The settling testbench measures the worst step 4 ns after p2 rises against the end of a 25 ns p2. Recorded
+   attempts at tt: regular gates 3/6 um, 10.7%; twice the OTA1 bias current, 5.2%; lvt gates 4/8 um, 4.1% (33% at
+   ss_cold); lvt gates 8/16 um, 3.4% (36% at ss_cold, so 4/8 um was kept). Neither the reference impedance, the
+   trim DAC nor bypassing the OTA bias lines changed the result. The tail of the step has a time constant of about
+   1.3 ns, which barely moves with the OTA current, so OTA1 needs its large-signal response reworked. The row
+   stays open.
+
 Trim bit weights off by 2 LSB at ss_cold
    At ss_cold the constant-gm bias runs in weak inversion, where its current follows absolute temperature, so
    OTA1 carries 33% less current while I_u drops 7%. At code 0 the whole DAC current is sunk from one folding
