@@ -109,9 +109,10 @@ First integrator settling
    1.3 ns, which barely moves with the OTA current, so OTA1 needs its large-signal response reworked. The row
    stays open.
 
-Trim bit weights off by 2 LSB at ss_cold
+Trim bit weights off by 1.8 LSB at ss_cold
    At ss_cold the constant-gm bias runs in weak inversion, where its current follows absolute temperature, so
-   OTA1 carries 33% less current while I_u drops 7%. At code 0 the whole DAC current is sunk from one folding
+   OTA1 carries a third less current while I_u drops 7%. At code 0 the whole DAC current is sunk from one folding
    node, the input pair must unbalance by about 40% of its current to absorb it, and the folding branch runs
-   short. The offset then compresses near codes 0 and 63, which the bit-weight row reads as a weight error. The
-   step at ss_cold is 1.23 mV. The row stays open for the corner work.
+   short. The offset then compresses near codes 0 and 63, which the bit-weight row reads as a weight error
+   (1.8 LSB, 0.74 LSB once the integrator switches were fixed), and the mean step reads 1.28 mV. Both rows stay
+   open for the corner work.

@@ -19,7 +19,44 @@ OTA's folding nodes trims the offset before the bitstream is flagged valid.
 
 ## Results
 
-RESULTS
+The figures below come from one `signoff run signoff/modulator.toml` (the CI run of `.ci/run` on a clean
+clone, 8 cores), on the schematic netlists with junction areas and estimated wire loads. Nothing is drawn or
+extracted yet, and the model is not written, so no figure comes from either. The worst value over the four
+corners (tt, ss_hot, ss_cold, ff_cold) is given with its corner. The run ends `SIGNOFF OPEN`.
+
+| Row | Limit | Worst (corner) | Status |
+|---|---|---|---|
+| `tone_typical`: SNDR in 2 MHz, -6 dBFS tone, 1024 cycles | at least 45 dB | 51.5 dB (tt; the ideal loop on the same record gives 53.6 dB) | met |
+| `power` at 1.8 V, 27 C | at most 9 mW | 1.79 mW (tt) | met |
+| `powerdown_current` at 105 C | at most 5 uA | 0.26 uA (ff, 1.98 V) | met |
+| `dc_transfer`: sinc2 density against the ideal transfer | at most 2% FS | 3.41% FS (ss_cold, +0.25 V); 0.34% at tt | open |
+| `int1_settling`: error 4 ns into the integration phase | at most 1% | 32.9% (ss_cold); 4.1% at tt, 0.56% at ff_cold | open |
+| `ota1_phase_margin`, `ota2_phase_margin` | at least 60 deg | 81.7 and 77.4 deg (ff_cold) | met |
+| `ota1_cm_phase_margin`, `ota2_cm_phase_margin` | at least 45 deg | 83.7 and 84.6 deg (ff_cold) | met |
+| `trim_range`: signed span from the centre | at least 24 mV | 30.4 mV (ff_cold) | met |
+| `trim_reference_phase_margin` | at least 45 deg | 80.1 deg (ss_cold) | met |
+| `wake_settling`: bias currents and OTA outputs to 1% | at most 1 us | 1.16 us (ss_cold); 0.67 us at tt | open |
+| `bias_startup`: core current 1 us after enable | at least 1 uA | 6.7 uA (ss_cold) | met |
+| `trim_sign` (project): density change from code 0 to 63 | at least 48 mV | 73.2 mV (tt) | met |
+| `trim_step` (project) | 0.85 to 1.15 mV | 1.28 mV (ss_cold); 1.01 mV at tt | open |
+| `trim_bit_weights` (project) | at most 0.5 LSB | 0.74 LSB (ss_cold); 0.28 LSB at tt | open |
+| `ota1_gain_over_swing`, `ota2_gain_over_swing` (project) | at least 50 and 45 dB | 50.3 dB (ss_hot), 51.6 dB (ss_cold) | met |
+| `ota1_cm_control`, `ota2_cm_control` (project) | at most 30 mV | 9.5 and 12.7 mV (ss_hot) | met |
+| clock generator gaps (project) | see `signoff/modulator.toml` | non-overlap 0.23 to 0.53 ns, gated gap 0.17 ns (ff_cold) | met |
+| `comparator_decision` (project), 1 mV input | at most 2 ns | 1.30 ns (ss_cold), no wrong decision | met |
+| `sndr`, `enable_to_ready`, `offset_trimmed`, `density_agreement` | | not measured, the model is not built | open |
+| logic and flow rows | | not measured, the controller is not built | open |
+
+![Spectrum of the transistor-level tone at tt](doc/tone_spectrum.png)
+
+The spectrum above is the `tone` testbench record of the same run (schematic, tt, 1024 points, Hann window),
+plotted by `python3 -m sdm.plot_tone`.
+
+The planted circuit fault `tests/faults/trim_bits_swapped.patch` swaps trim bits 4 and 0 in the core. It is
+aimed at `trim_bit_weights`, which still misses at ss_cold without the fault, so the fault check is open too.
+
+The shortest bench of each block has not yet been run at the crossings of the supply and temperature ranges
+(slow and cold, fast and hot at low supply, passives against transistors). That waits for the corner work.
 
 ## Blocks
 
@@ -83,7 +120,18 @@ testbenches. `tests/` holds its tests, with their inputs in `tests/cases/` and t
 
 ## Simulation time
 
-SIMTIME
+The whole modulator holds about 340 MOSFETs and 42 MIM units. With KLU, a 0.2 ns largest step and only the
+needed nodes saved, its transient took about 1.1 CPU-minutes per simulated microsecond in a short run at tt, and about 1.3 in the
+tone testbench under the load of a full sign-off run. In the CI run above, the tone testbench (11.1 us)
+took 14.5 minutes and each DC run (5.8 us) 6.3 to 10.5 minutes, 7.0 to 7.1 minutes at tt, just over the
+7-minute aim there.
+
+| CI run (`.ci/run`, clean clone) | Wall time | CPU time |
+|---|---|---|
+| 8 cores | 26 minutes | 161 minutes |
+| 2 cores (estimate from the CPU time) | about 85 minutes | 161 minutes |
+
+On 2 cores CI misses the 30-minute aim. The 2-core figure is an estimate and was not run.
 
 ## Not built yet
 
