@@ -1,6 +1,7 @@
 """Whole modulator at a DC input: sinc2 density over 500 cycles on transistors."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +11,7 @@ import numpy as np
 from sdm import density, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
+FAILED = re.compile(r"(?im)^\s*error\b|simulation\(s\) aborted|timestep too small")
 SETTLE = 20
 CYCLES = 500
 RESET_RELEASE = 0.6075e-6
@@ -53,7 +55,7 @@ def transistor_density(folder, vin, vdd):
     print(f"simulating {deck} at vin = {vin} V")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     (folder / "dc.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "error" in done.stdout.lower().replace("reltol", ""):
+    if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
         raise SystemExit(f"ngspice failed on {deck}; see {folder / 'dc.log'}")
     time, (data, clock) = waveform.read_wrdata(folder / "dc_bits.txt", 2)
     edges, bits = waveform.sample_bits(time, data, clock, vdd / 2)
