@@ -1,8 +1,11 @@
 Design notes
 ============
 
-Each entry is a failure met while the blocks were designed, with its cause and the fix. Figures are from the
-schematic.
+Each entry is a failure met while the blocks were designed, with its cause and the fix. Every figure comes from
+the schematic, none from the model or an extracted layout. Block figures come from that block's testbench in
+``signoff sim signoff/modulator.toml BENCH --corner CORNER`` runs or from scratch decks of the same block.
+Whole-modulator figures come from the ``tone``, ``dc``, ``trim`` and ``int1_settle`` testbenches at the corner
+named, and the figures quoted as current are those of the CI sign-off run recorded in the README.
 
 Bias and OTA
 ------------
