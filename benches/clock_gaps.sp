@@ -2,6 +2,9 @@ Clock generator phase gaps with switch loads
 * Sign-off supplies vdd, temperature and models. The includes serve hand runs.
 .include ../circuits/clockgen.spice
 .include ../circuits/comparator.spice
+.include ../circuits/integrator1.spice
+.include ../circuits/integrator2.spice
+.include ../circuits/ota.spice
 .option method=gear
 
 * Supplies, the generator on its own
@@ -26,47 +29,25 @@ rinp inpsrc inp 1k
 rinn innsrc inn 1k
 xcmp aux 0 inp inn p1 d db comparator
 
-* Switch gate load, one transmission gate on a line pair
-.subckt clock_gaps_tg x xb cm vdd vss
-xn cm x cm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp cm xb cm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-.ends clock_gaps_tg
+* Start the operating point from the p2 levels of the phase lines. With CLK low the SR latch
+* holds either state, so the operating point is taken with its outputs held, which the
+* transient then releases.
+.nodeset v(p1)=0 v(p1b)={vdd} v(p2)={vdd} v(p2b)=0 v(p1d)=0 v(p1db)={vdd} v(p1din)=0 v(p1dinb)={vdd}
++ v(p1dcal)=0 v(p1dcalb)={vdd}
+.ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
 
-* Logic gate load
-.subckt clock_gaps_gate a vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends clock_gaps_gate
+* Switch gate loads: both integrators with their real switches, powered down
+* Powered down, each OTA parks its outputs at VCM and the switches see the levels they
+* work at, so every phase line carries its real gate capacitance.
+vrefp refp 0 {vdd/2+0.3}
+vrefn refn 0 {vdd/2-0.3}
+vlow low 0 0
+xint1 aux 0 low cm cm cm refp refn p1 p1b p2 p2b p1din p1dinb p1dcal p1dcalb p2dp p2dpb p2dn p2dnb low
++ u1p u1n u1p u1n cm1 cm1 fold1p fold1n ib1 integrator1
+xint2 aux 0 low u1p u1n cm refp refn p1 p1b p2 p2b p1d p1db p2dp p2dpb p2dn p2dnb low
++ u2p u2n u2p u2n cm2 cm2 ib2 integrator2
 
-* Four transmission gates and 20 fF of wire on every line
-xl1a p1 p1b cm aux 0 clock_gaps_tg
-xl1b p1 p1b cm aux 0 clock_gaps_tg
-xl1c p1 p1b cm aux 0 clock_gaps_tg
-xl1d p1 p1b cm aux 0 clock_gaps_tg
-xl2a p2 p2b cm aux 0 clock_gaps_tg
-xl2b p2 p2b cm aux 0 clock_gaps_tg
-xl2c p2 p2b cm aux 0 clock_gaps_tg
-xl2d p2 p2b cm aux 0 clock_gaps_tg
-xl3a p1d p1db cm aux 0 clock_gaps_tg
-xl3b p1d p1db cm aux 0 clock_gaps_tg
-xl3c p1d p1db cm aux 0 clock_gaps_tg
-xl3d p1d p1db cm aux 0 clock_gaps_tg
-xl4a p1din p1dinb cm aux 0 clock_gaps_tg
-xl4b p1din p1dinb cm aux 0 clock_gaps_tg
-xl4c p1din p1dinb cm aux 0 clock_gaps_tg
-xl4d p1din p1dinb cm aux 0 clock_gaps_tg
-xl5a p1dcal p1dcalb cm aux 0 clock_gaps_tg
-xl5b p1dcal p1dcalb cm aux 0 clock_gaps_tg
-xl5c p1dcal p1dcalb cm aux 0 clock_gaps_tg
-xl5d p1dcal p1dcalb cm aux 0 clock_gaps_tg
-xl6a p2dp p2dpb cm aux 0 clock_gaps_tg
-xl6b p2dp p2dpb cm aux 0 clock_gaps_tg
-xl6c p2dp p2dpb cm aux 0 clock_gaps_tg
-xl6d p2dp p2dpb cm aux 0 clock_gaps_tg
-xl7a p2dn p2dnb cm aux 0 clock_gaps_tg
-xl7b p2dn p2dnb cm aux 0 clock_gaps_tg
-xl7c p2dn p2dnb cm aux 0 clock_gaps_tg
-xl7d p2dn p2dnb cm aux 0 clock_gaps_tg
+* 20 fF of wire on every line
 cw1 p1 0 20f
 cw2 p1b 0 20f
 cw3 p2 0 20f
@@ -81,6 +62,12 @@ cw11 p2dp 0 20f
 cw12 p2dpb 0 20f
 cw13 p2dn 0 20f
 cw14 p2dnb 0 20f
+
+* Logic gate load
+.subckt clock_gaps_gate a vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends clock_gaps_gate
 
 * CLKD and D each drive about 30 fF of logic
 xg1 clkd aux 0 clock_gaps_gate

@@ -7,7 +7,7 @@
 
 .param ftone=488.28125k
 .param phase=0
-.param tstop=11.1u
+.param tstop=10.5u
 
 * -6 dBFS differential tone through the source impedance
 vinp inp_s 0 sin({vcm} 0.15 {ftone} 0 0 {phase})
@@ -17,14 +17,20 @@ rinn inn_s inn 100
 
 .save v(d) v(clkd) v(vdd) i(vdd)
 .option klu
-.tran 0.2n {tstop}
+.tran 0.2n {tstop} 0 1n
 
 .control
+set num_threads=1
 run
 
-* Take the supply power over the record, after the wake
-meas tran idd_avg avg i(vdd) from=2u to=11.1u
-meas tran vdd_avg avg v(vdd) from=2u to=11.1u
+* Show the operating point has the bias running
+meas tran idd_op find i(vdd) at=0
+let op_supply_ma = -idd_op * 1000
+print op_supply_ma
+
+* Take the supply power over the record
+meas tran idd_avg avg i(vdd) from=0.5u to=10.5u
+meas tran vdd_avg avg v(vdd) from=0.5u to=10.5u
 let power_mw = -idd_avg * vdd_avg * 1000
 print power_mw
 

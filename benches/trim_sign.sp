@@ -25,12 +25,19 @@ rt1 t1_s trim1 1k
 vt0 t0_s 0 pwl(0 0 {tswitch} 0 {tswitch+0.1n} {vdd})
 rt0 t0_s trim0 1k
 
-.save v(d) v(clkd)
+.save v(d) v(clkd) i(vdd)
 .option klu
-.tran 0.2n {tstop}
+.tran 0.2n {tstop} 0 1n
 
 .control
+set num_threads=1
 run
+
+* Show the operating point has the bias running
+meas tran idd_op find i(vdd) at=0
+let op_supply_ma = -idd_op * 1000
+print op_supply_ma
+
 set wr_singlescale
 wrdata trim_sign_bits.txt v(d) v(clkd)
 .endc

@@ -48,6 +48,7 @@ xcomp vdd 0 u2p u2n p1 d db comparator
 .tran 1n 3u
 
 .control
+set num_threads=1
 run
 
 * Take the reference current 1 us after enable

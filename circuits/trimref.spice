@@ -8,9 +8,10 @@
 xenp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xenn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* mirror IBIAS into the tail, 10 uA in and 2.5 uA out (4:1)
+* Mirror IBIAS into the tail, 10 uA in and 5 uA out (2:1). The tail slews GATE down from
+* VDD at wake, and at 2.5 uA the trim current arrived 0.9 us after enable at ss_cold.
 xbias IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * clamp the bias gate in power-down, minimum size
 xoff IBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -18,11 +19,11 @@ xoff IBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xinp mirror INP sourcep VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinn OUT INN sourcen VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Degenerate the pair with R_T's material (100 kohm, 0.13 V drop). The loop's
+* Degenerate the pair with R_T's material (50 kohm, 0.13 V drop). The loop's
 * unity-gain frequency then follows 1/R_D as its second pole at SENSE follows
 * 1/R_T, so the phase margin holds over the resistor corners.
-xrdp sourcep tail VSS sky130_fd_pr__res_high_po_0p35 l=100
-xrdn sourcen tail VSS sky130_fd_pr__res_high_po_0p35 l=100
+xrdp sourcep tail VSS sky130_fd_pr__res_high_po_0p35 l=50
+xrdn sourcen tail VSS sky130_fd_pr__res_high_po_0p35 l=50
 
 * load the pair with an lvt mirror for headroom at 1.62 V
 xloadd mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -54,9 +55,9 @@ xout6 IREF GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=1
 xout7 IREF GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xout8 IREF GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* R_T is 221 kohm at tt for I_RT = 2.7 uA, so I_u = 8 I_RT/32 = 0.68 uA in the DAC, a 1 mV step with OTA1.
+* R_T is 101 kohm at tt for I_RT = 5.9 uA, so I_u = 8 I_RT/32 = 1.48 uA in the DAC, a 0.98 mV step with OTA1.
 * Retrim I_u by its length (about 1 kohm per um). Keep the 0.35 um width of R_B.
-xrt SENSE VREFN VSS sky130_fd_pr__res_high_po_0p35 l=221
+xrt SENSE VREFN VSS sky130_fd_pr__res_high_po_0p35 l=101
 
 * estimated wire loads
 CwGate GATE VSS 5f

@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while the blocks were designed, with its cause and the fix. Every figure comes from
-the schematic, none from the model or an extracted layout. Block figures come from that block's testbench in
+Each entry is a failure met while the blocks were designed, with its cause and the fix. Figures come from the
+schematic unless they are marked as coming from the extracted integrator1. None comes from the model. Block figures come from that block's testbench in
 ``signoff sim signoff/modulator.toml BENCH --corner CORNER`` runs or from scratch decks of the same block.
 Whole-modulator figures come from the ``tone``, ``dc``, ``trim`` and ``int1_settle`` testbenches at the corner
 named, and the figures quoted as current are those of the CI sign-off run recorded in the README.
@@ -104,13 +104,13 @@ Integrator reset leaving 140 mV with the clock running
    A reset switch of 1/2 um could not pass each cycle's sampled charge, so the first integrator held a
    D-dependent output while in reset. The reset switch is 4/8 um in the first integrator and 2/4 um in the second.
 
-First integrator settling
+First integrator settling, first landing
    The settling testbench measures the worst step 4 ns after p2 rises against the end of a 25 ns p2. Recorded
    attempts at tt: regular gates 3/6 um, 10.7%; twice the OTA1 bias current, 5.2%; lvt gates 4/8 um, 4.1% (33% at
-   ss_cold); lvt gates 8/16 um, 3.4% (36% at ss_cold, so 4/8 um was kept). Neither the reference impedance, the
-   trim DAC nor bypassing the OTA bias lines changed the result. The tail of the step has a time constant of about
-   1.3 ns, which barely moves with the OTA current, so OTA1 needs its large-signal response reworked. The row
-   stays open.
+   ss_cold); lvt gates 8/16 um, 3.4% (36% at ss_cold, so 4/8 um was kept). Probe runs then showed that the "1.3 ns
+   tail" was not a fixed pole. OTA1 slewed for most of the window on half of a 140 uA tail into about 450 fF, its
+   tail device left saturation at ss_cold (tail node at 0.12 to 0.20 V with the inputs at VCM), and the top-plate
+   and reference switches put about 4 kohm in series with Cs1. The rework below is the fifth attempt.
 
 Trim bit weights off by 1.8 LSB at ss_cold
    At ss_cold the constant-gm bias runs in weak inversion, where its current follows absolute temperature, so
@@ -119,3 +119,270 @@ Trim bit weights off by 1.8 LSB at ss_cold
    short. The offset then compresses near codes 0 and 63, which the bit-weight row reads as a weight error
    (1.8 LSB, 0.74 LSB once the integrator switches were fixed), and the mean step reads 1.28 mV. Both rows stay
    open for the corner work.
+
+Trim step halved after the OTA1 rework
+   OTA1's gm grew about 1.9 times, and the step follows I_u over gm1, so the step fell to 0.53 mV at tt. R_T is
+   101 kohm now, for 0.98 mV at tt and 0.95 to 1.12 mV over the corners.
+
+Trim DAC common-mode current on the folding nodes
+   The DAC sank its whole 63 I_u from OTA1's folding nodes, and the CMFB absorbed it near the end of its range
+   (output common mode 47 mV under VCM at tt, 64 mV at ss_cold). A 63-unit sink of the DAC's own unit feeds a
+   PMOS mirror that returns 31.5 I_u into each folding node. The largest output common-mode error at codes 0, 32
+   and 63 is now 4.3 to 15.7 mV (``ota1_cm_with_dac``, extracted integrator1).
+
+Trim testbench on a transient fallback
+   The trim testbench's operating point needed ngspice's transient fallback, because the StrongARM sat at a
+   metastable point with the clock held high. The testbench now holds the clock low, keeps RST low and gives the
+   summing nodes their DC path through a bench servo, so OTA1 sits in unity feedback with its inputs near VREFP.
+
+First integrator rework
+-----------------------
+
+The top plates now sample VREFP, so OTA1's pair works near 1.1 V with room for its tail, and the top-plate
+switches are PMOS with about 1.1 V of gate drive. The reference switches are PMOS to VREFP and NMOS to VREFN.
+Reset ties the summing nodes to VREFP and shorts the feedback plates. OTA1 is its own subcircuit (``ota1`` in
+``circuits/integrator1.spice``) with a 20 x IBIAS tail, folding sources of 1.1 times the tail and 55 fF of
+compensation a side, and OTA2 keeps the shared ``ota`` cell.
+
+The budget below was set before resizing. The simulated figures come from ``signoff sim signoff/modulator.toml
+BENCH --corner CORNER`` runs of ``int1_settle`` and ``ota1_loop`` on the extracted integrator1 (capacitance
+only), with the schematic settling error beside them. Device figures (slew current, series resistance) are
+computed from the bias current that ``int1_settle`` prints and the operating points of the switches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Planned (ss_cold)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - OTA1 bias current (IBIAS)
+     -
+     - 20.4 uA
+     - 20.7 uA
+     - 13.4 uA
+     - 21.2 uA
+   * - slew current per side, half of 20 x IBIAS
+     - 100 uA min
+     - 204 uA
+     - 207 uA
+     - 134 uA
+     - 212 uA
+   * - series resistance in p2 per side, top-plate plus reference switch
+     - 1.4 kohm max
+     -
+     -
+     - 0.81 kohm
+     -
+   * - loop crossover with the integration load (extracted)
+     - about 450 MHz
+     - 267 MHz
+     - 226 MHz
+     - 208 MHz
+     - 330 MHz
+   * - loop phase margin (extracted)
+     - 65 deg design, 60 deg row
+     - 72.6 deg
+     - 76.2 deg
+     - 73.6 deg
+     - 69.8 deg
+   * - settling error at 4 ns, schematic
+     - 0.5% design
+     - 0.16%
+     - 0.28%
+     - 0.19%
+     - 0.12%
+   * - settling error at 4 ns, extracted
+     - 1% row
+     - 0.27%
+     - 0.95%
+     - 1.34%
+     - 0.24%
+
+The tail's drain voltage against its VDSAT and the folding pole were not measured on their own. The folding pole
+shows in the phase margin. The drawn wiring halves the loop crossover against the schematic (about 500 to 210 MHz
+at ss_cold), mostly from the folding nodes (about 80 fF each to VDD and 50 fF to the output across the cascode),
+the summing nodes (about 45 fF each) and the feedback plates. So ``int1_settling`` still misses at ss_cold on the
+extracted cell (1.34%) and stands in ``signoff/pending`` after five recorded attempts. Shorter wiring on the
+folding and summing nodes, or more OTA1 current at ss_cold, where the constant-gm bias gives a third less, are the
+next steps.
+
+Layout of the first integrator
+------------------------------
+
+Gate contacts left unconnected
+   LVS counted 14 lvt devices against 11. With the bottom gate contact switched off, the kit's generator centres
+   the device again, so the gate pads were not where the script expected them. Both contacts are drawn, and only
+   the top ones are strapped.
+
+Metal 1 at 0.08 um on narrow single fingers
+   The kit's via-1 shape widens metal 1 sideways. On those fingers the via is drawn with its metals extended
+   along the finger.
+
+VSS shorted to the feedback plates
+   Two capacitor rows sharing one channel had their stubs in the same columns. The row wired upward uses offset
+   columns with a metal-4 jog.
+
+Coupling between the two halves
+   One channel per capacitor row and trunks at the far side gave 94 fF from SUMA to SUMB and 58 fF from FOLDP to
+   FOLDN, and the loop crossed at 242 MHz at tt. Pairs of rows now share a channel, each trunk sits in the free
+   slot nearest its pins, the A and B halves run at opposite ends of each channel with VSS shields beside them,
+   and the couplings fell to 11, 3 and under 3 fF.
+
+Odd finger counts in the input pair
+   The common-centroid pair is split into halves, so each device needs an even number of fingers. The pair is
+   4 fingers of 10 um.
+
+Layout script that failed without failing make
+   Magic returned 0 after a Tcl error in the script, and make kept the old GDS. The layout target now deletes the
+   GDS first and fails when none is written.
+
+Crossings
+---------
+
+Each block's shortest testbench was run once at the crossings that the four sign-off corners miss, with
+``make crossings`` (``signoff run sweeps/crossings.toml``, integrator1 from its merged extracted netlist as in the
+modulator configuration, outside CI). ss_cold_rclow is ss, 1.62 V, -40 C with resistors and capacitors low,
+ff_hot_lowv is ff, 1.62 V, 105 C with typical passives, and ff_cold_rchigh is ff, 1.98 V, -40 C with resistors and
+capacitors high. Every result of that run is listed, failures too. Rows that miss are listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_rclow
+     - ff_hot_lowv
+     - ff_cold_rchigh
+   * - ``int1_settling``
+     - at most 1 %
+     - 0.306
+     - 0.309
+     - 0.0782
+   * - ``ota1_phase_margin``
+     - at least 60 deg
+     - 73.4
+     - 74.2
+     - 70.5
+   * - ``ota1_cm_phase_margin``
+     - at least 45 deg
+     - 95.8
+     - 101.2
+     - 97.4
+   * - ``ota2_phase_margin``
+     - at least 60 deg
+     - 83.4
+     - 81.9
+     - 79.3
+   * - ``ota2_cm_phase_margin``
+     - at least 45 deg
+     - 94.4
+     - 88.9
+     - 85.5
+   * - ``trim_range``
+     - at least 24 mV
+     - 37.1
+     - 30.4
+     - 27.8
+   * - ``trim_reference_phase_margin``
+     - at least 45 deg
+     - 83.8
+     - 85.2
+     - 83.1
+   * - ``wake_settling``
+     - at most 1 us
+     - 0.694
+     - 0.334
+     - 0.644
+   * - ``bias_startup``
+     - at least 1 uA
+     - 9.04
+     - 11.2
+     - 7.82
+   * - ``trim_step``
+     - 0.85 to 1.15 mV
+     - 1.18 (missed)
+     - 0.964
+     - 0.881
+   * - ``trim_bit_weights``
+     - at most 0.5 LSB
+     - 0.3
+     - 0.0973
+     - 0.197
+   * - ``ota1_gain_over_swing``
+     - at least 50 dB
+     - 50.3
+     - 48.4 (missed)
+     - 52.6
+   * - ``ota2_gain_over_swing``
+     - at least 45 dB
+     - 52.9
+     - 51.3
+     - 52.7
+   * - ``ota1_cm_control``
+     - at most 30 mV
+     - 11.1
+     - 0.481
+     - 23.8
+   * - ``ota1_cm_with_dac``
+     - at most 20 mV
+     - 36.3 (missed)
+     - 24.2 (missed)
+     - 2.84
+   * - ``ota2_cm_control``
+     - at most 30 mV
+     - 1.36
+     - 18.7
+     - 13.2
+   * - ``clock_nonoverlap_min``
+     - at least 0.2 ns
+     - 0.508
+     - 0.36
+     - 0.234
+   * - ``clock_nonoverlap_max``
+     - at most 0.6 ns
+     - 0.545
+     - 0.394
+     - 0.255
+   * - ``clock_gated_gap``
+     - at least 0.15 ns
+     - 0.364
+     - 0.259
+     - 0.169
+   * - ``clock_p2d_delay``
+     - at most 0.3 ns
+     - 0.229
+     - 0.165
+     - 0.108
+   * - ``clock_p2_high``
+     - at least 4.2 ns
+     - 4.53
+     - 4.66
+     - 4.77
+   * - ``clock_clkd_after_p2d``
+     - at least 1 ns
+     - 1.84
+     - 1.9
+     - 2.09
+   * - ``clock_clkd_before_p2_fall``
+     - at least 1 ns
+     - 2.45
+     - 2.59
+     - 2.57
+   * - ``comparator_decision``
+     - at most 2 ns
+     - 1.3
+     - 0.65
+     - 0.427
+   * - ``comparator_errors``
+     - at most 0
+     - 0
+     - 0
+     - 0
+
+Three rows miss there: the trim step (1.18 mV at ss_cold_rclow), OTA1's gain over its swing (48.4 dB at
+ff_hot_lowv) and OTA1's output common mode with the trim DAC attached (36 mV at ss_cold_rclow, 24 mV at
+ff_hot_lowv). Their causes have not been analysed yet, and no mend has been tried.

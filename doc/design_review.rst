@@ -117,3 +117,107 @@ says what changed, and the last column names the row or run that covers the case
      - medium
      - The settling bench stretches p2 of the measured step to 25 ns and takes the final value at its end.
      - ``int1_settling``. Runs.
+
+Review of the landed circuit
+----------------------------
+
+The first landed circuit was reviewed from its netlists and from probe runs of ``int1_settle`` and
+``ota1_loop`` with more nodes saved and the real trim reference and DAC in place. The findings below were worked
+on schematic runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - OTA1 slewed for most of the integration window. At tt the output slewed until about 2.7 ns and then
+       settled with a time constant near 1 ns (4.1% at 4 ns). At ss_cold the tail device sat at 0.12 to 0.20 V,
+       out of saturation, and the step was 33% short at 4 ns. The top-plate and reference switches added about
+       4 kohm in series with Cs1 at ss_cold.
+     - high
+     - OTA1 is its own cell with a larger tail, folding and sink current and less compensation. The top plates
+       sample VREFP, so the input pair works near 1.1 V with tail headroom and the top-plate switches are PMOS
+       with about 1.1 V of gate drive. The reference switches are PMOS to VREFP and NMOS to VREFN. The reset ties
+       the summing nodes to VREFP and shorts the feedback plates. The settling budget is in the design notes.
+     - ``int1_settling`` (every corner), ``ota1_phase_margin``, ``ota1_gain_over_swing``.
+   * - F2
+     - The trim DAC sank its whole 63 I_u of common-mode current from OTA1's folding nodes. The output common
+       mode sat 47 mV under VCM at tt and 64 mV at ss_cold, and ``ota1_loop`` did not see it because it put
+       20 fF capacitors in place of the DAC.
+     - high
+     - A source matched to the 63 DAC units returns 31.5 I_u into each folding node. ``ota1_loop`` carries the
+       real trim reference and DAC at the centre code for every row it prints.
+     - Project row ``ota1_cm_with_dac`` (codes 0, 32 and 63, every corner), ``ota1_cm_control``.
+   * - F3
+     - The trim testbench's operating point converged only through ngspice's transient fallback, so its rows
+       rested on an unsettled state.
+     - medium
+     - The trim testbench holds the clock low and measures OTA1 in unity feedback through a bench servo, on a
+       true operating point.
+     - ``trim_range``, ``trim_step``, ``trim_bit_weights`` (every corner), with no fallback note.
+   * - F4
+     - A 1024-point record's ideal figure spreads about 6 dB with the tone's phase, so the ideal figure quoted
+       beside the transistor tone was a favourable record and not the loop's SQNR (49.0 to 49.9 dB over 2^16
+       points).
+     - medium
+     - The README and the design notes say so where the figure is quoted, and the gap between the transistor
+       record and its ideal figure is read as the circuit's share.
+     - ``tone_typical`` with its ideal figure. The long record waits for the model.
+   * - F5
+     - CI took 161 CPU-minutes and the tone 14.5 minutes, and the extracted integrator1 and the model benches
+       still had to fit in 30 minutes on 8 cores.
+     - high
+     - The whole-modulator testbenches start from an operating point with EN high and cut the wake they do not
+       measure. Each prints the supply current of that operating point, so a bias core left at zero current
+       fails. Every ``minutes`` limit is 15 or less.
+     - Project rows ``tone_operating_point`` and ``trim_sign_operating_point``, the DC testbench's own check,
+       and the wall and CPU time per testbench in the README.
+   * - F6
+     - The power-down testbench held the clock low only, while the specification holds it at either level.
+     - low
+     - The testbench also holds the clock high after a real rising edge and reports the worse of the two.
+     - ``powerdown_current`` (every corner, 105 C).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R13
+     - Top-plate and reference switches of about 2 kohm each at ss_cold put a 1.0 ns pole in series with Cs1,
+       so an OTA built exactly to its own rows still leaves about 7% at 3.7 ns.
+     - high
+     - The series resistance in p2 is budgeted at 1.4 kohm per side at ss_cold, and the settling is budgeted
+       with both poles.
+     - ``int1_settling`` at every corner, on the extracted integrator1 once it is drawn.
+   * - R14
+     - Trim weights taken at code 0, where OTA1 carries the whole imbalance, misplace the centre codes by 0.25
+       to 1.4 mV, so the model's trimmed offset could pass while the transistors fail.
+     - medium
+     - The model will take the input-referred offset at all 64 codes, one sweep per corner and sample.
+     - ``offset_trimmed`` (model, every corner, 8 samples). Not built yet, the model comes next.
+   * - R16
+     - Ideal wire capacitors in the drawn cell and in the OTA it instantiates fail LVS, and five units a side
+       have no exact common centroid in a 30-unit array.
+     - medium
+     - OTA1 is its own subcircuit in the integrator1 file with no estimated loads, while OTA2 keeps the shared
+       ``ota`` cell and its loads. The 30 units sit in an odd-by-odd array with dummies in the spare places.
+     - integrator1 LVS in ``signoff/integrator1.toml``.
+   * - R17
+     - At 161 CPU-minutes CI had no room for the extracted integrator1 and the model's 32 offset runs.
+     - high
+     - Testbenches start from an operating point, the tone keeps within 15 minutes, and the model benches will
+       make their parameters on small netlists.
+     - CI wall and CPU time per testbench in the README.

@@ -12,9 +12,11 @@ from sdm import density, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILED = re.compile(r"(?im)^\s*error\b|simulation\(s\) aborted|timestep too small")
+OPERATING_CURRENT = re.compile(r"(?m)^op_supply_ma\s*=\s*(\S+)")
+LEAST_OPERATING_MA = 0.5
 SETTLE = 20
 CYCLES = 500
-RESET_RELEASE = 0.6075e-6
+RESET_RELEASE = 57.5e-9
 PERIOD = 10e-9
 
 
@@ -36,11 +38,15 @@ rinp inp_s inp 100
 vinn inn_s 0 {{vcm-{vin / 2}}}
 rinn inn_s inn 100
 
-.save v(d) v(clkd)
+.save v(d) v(clkd) i(vdd)
 .option klu
-.tran 0.2n {stop}
+.tran 0.2n {stop} 0 1n
 .control
+set num_threads=1
 run
+meas tran idd_op find i(vdd) at=0
+let op_supply_ma = -idd_op * 1000
+print op_supply_ma
 set wr_singlescale
 wrdata dc_bits.txt v(d) v(clkd)
 rusage totaltime
@@ -57,6 +63,13 @@ def transistor_density(folder, vin, vdd):
     (folder / "dc.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
         raise SystemExit(f"ngspice failed on {deck}; see {folder / 'dc.log'}")
+    found = OPERATING_CURRENT.search(done.stdout)
+    if not found:
+        raise SystemExit(f"no operating-point supply current in {folder / 'dc.log'}")
+    operating_ma = float(found.group(1))
+    print(f"operating point supply current {operating_ma:.3f} mA")
+    if operating_ma < LEAST_OPERATING_MA:
+        raise SystemExit(f"the operating point has the bias core off ({operating_ma:.3f} mA)")
     time, (data, clock) = waveform.read_wrdata(folder / "dc_bits.txt", 2)
     edges, bits = waveform.sample_bits(time, data, clock, vdd / 2)
     after = bits[edges > RESET_RELEASE]
