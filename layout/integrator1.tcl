@@ -29,16 +29,16 @@ set size {
     XMPGC   {pfet_01v8 33 0.3 3}
     XMNG    {nfet_01v8 1.3 0.5 1}
     XMT     {nfet_01v8 400 1 80}
-    XMI1    {nfet_01v8_lvt 40 0.35 4}
-    XMI2    {nfet_01v8_lvt 40 0.35 4}
+    XMI1    {nfet_01v8_lvt 48 0.35 6}
+    XMI2    {nfet_01v8_lvt 48 0.35 6}
     XMPF1   {pfet_01v8 570 0.5 57}
     XMPF2   {pfet_01v8 570 0.5 57}
     XMPK1   {pfet_01v8 90 0.5 9}
     XMPK2   {pfet_01v8 90 0.5 9}
     XMPC1   {pfet_01v8 400 0.3 40}
     XMPC2   {pfet_01v8 400 0.3 40}
-    XMNC1   {nfet_01v8 145 0.3 29}
-    XMNC2   {nfet_01v8 145 0.3 29}
+    XMNC1   {nfet_01v8 200 0.4 40}
+    XMNC2   {nfet_01v8 200 0.4 40}
     XMNS1   {nfet_01v8 260 1 52}
     XMNS2   {nfet_01v8 260 1 52}
     XMCT    {nfet_01v8 120 1 24}

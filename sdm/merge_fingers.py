@@ -26,7 +26,10 @@ def parse_transistor(line):
 
 
 def merge(lines):
-    """Sum the widths and junctions of devices that share every terminal, model and length."""
+    """Sum the widths and junctions of equal fingers that share every terminal, model and length.
+
+    The merged device keeps its finger count as nf, so the models bin it by its finger width as before.
+    """
     if not any(line.startswith(".subckt") for line in lines) or not any(line.startswith(".ends") for line in lines):
         raise ValueError("no .subckt ... .ends in the netlist")
     merged = {}
@@ -40,12 +43,13 @@ def merge(lines):
             output.append(("line", line))
             continue
         name, drain, gate, source, bulk, model, parameters = device
-        key = (gate, bulk, model, parameters["l"], frozenset((drain, source)))
+        key = (gate, bulk, model, parameters["l"], parameters["w"], frozenset((drain, source)))
         if key not in merged:
-            merged[key] = [name, drain, source, dict(parameters)]
+            merged[key] = [name, drain, source, dict(parameters, nf=1.0)]
             order.append(key)
             continue
         first = merged[key]
+        first[3]["nf"] += 1
         flipped = drain != first[1]
         for field in SUMMED:
             source_field = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(field, field) if flipped else field

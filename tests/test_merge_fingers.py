@@ -29,6 +29,7 @@ def test_fingers_sum_and_flipped_junctions_swap():
     assert parameters["as"] == pytest.approx(2 + 3)
     assert parameters["pd"] == pytest.approx(4 + 3)
     assert parameters["ps"] == pytest.approx(6 + 8)
+    assert parameters["nf"] == 2
 
 
 def test_other_gate_and_length_stay_apart():
@@ -36,6 +37,7 @@ def test_other_gate_and_length_stay_apart():
     merged = devices(text)
     assert merged["X2"][6]["w"] == pytest.approx(2)
     assert merged["X3"][6]["w"] == pytest.approx(7)
+    assert merged["X3"][6]["nf"] == 1
     assert any(line.startswith("C0") for line in text)
     assert text[-1].startswith(".ends")
 
@@ -57,3 +59,11 @@ def test_garbled_width_fails():
 def test_missing_subcircuit_fails():
     with pytest.raises(ValueError):
         merge_fingers.merge(["X0 D G S B sky130_fd_pr__nfet_01v8 w=1 l=1"])
+
+
+def test_unequal_fingers_stay_apart():
+    lines = ["* two widths", ".subckt cell D G S B",
+             "X0 D G S B sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l=1",
+             "X1 D G S B sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=3 l=1", ".ends cell"]
+    text, count = merge_fingers.merge(lines)
+    assert count == 2

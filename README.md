@@ -67,13 +67,13 @@ CMI), and is included by the testbenches.
 | Cell | Contents |
 |---|---|
 | `bias` | constant-gm core of nfet_01v8_lvt with a res_high_po resistor, start-up, power-down; 20, 10 and 10 uA out |
-| `ota` | folded cascode, lvt input pair, resistive-capacitive common-mode sense, FOLDP/FOLDN and CMO/CMI brought out |
-| `integrator1` | OTA1, Cs1 = 5 and Ci1 = 10 MIM units of 50 fF a side, transmission gates, reset across Ci1 |
+| `ota` | OTA2: folded cascode, lvt input pair, resistive-capacitive common-mode sense, CMO/CMI brought out |
+| `integrator1` | OTA1 (`ota1`, a larger folded cascode whose inputs sit near VREFP), Cs1 = 5 and Ci1 = 10 MIM units of 50 fF a side, PMOS top-plate switches to VREFP, PMOS and NMOS reference switches, input transmission gates, reset of the summing nodes to VREFP; drawn in `layout/integrator1.tcl` |
 | `integrator2` | OTA2, Cs2 = 2 and Ci2 = 4 units a side, transmission gates, reset across Ci2 |
 | `comparator` | StrongARM latch, isolation inverters, NAND SR latch, output buffers |
 | `clockgen` | cross-coupled NAND non-overlap generator, delayed and gated phases, CLKD from an RC delay |
 | `trimref` | amplifier forcing VREFP - VREFN across R_T (res_high_po), 1:8 PMOS mirror to the DAC |
-| `trimdac` | six binary-weighted self-cascoded sinks of I_u, each steered to OUTP or OUTN |
+| `trimdac` | six binary-weighted self-cascoded sinks of I_u, each steered to OUTP or OUTN, and a matched source returning 31.5 I_u into each output |
 
 | `sdm_core` port | Direction | Function |
 |---|---|---|
@@ -100,15 +100,35 @@ ends `SIGNOFF OPEN` with every open item listed in `signoff/pending`, which CI p
 The configuration is `signoff/modulator.toml`. It includes `signoff/modulator.limits.toml`, the locked rows of
 the specification, and adds the project's own rows from the design review (`doc/design_review.rst`): the trim
 polarity, step and bit weights, each OTA's gain over its swing and common-mode control, the clock generator's
-gaps and the comparator's decision time.
+gaps and the comparator's decision time, OTA1's output common mode with the trim DAC attached, the trim rows
+under fixed-seed mismatch (8 samples at tt and ss_cold) and the supply current of the operating point that the
+whole-modulator testbenches start from.
+
+integrator1 is drawn, so `signoff/integrator1.toml` (kind analog) holds it to zero DRC errors in KLayout's deck and
+Magic's rules, an LVS match and its own loop phase margin, and plants the layout fault
+`tests/faults/ci_unit_unwired.patch` (one Ci1 unit with its top plate unwired), which LVS catches. The layout key
+in `signoff/modulator.toml` makes every modulator testbench simulate integrator1's extracted netlist (capacitance
+only). Magic extracts every finger as a device, which made the whole-modulator runs about twice as slow, so
+`make extract` merges the parallel fingers (`sdm/merge_fingers.py`) and that netlist is the one simulated. It keeps
+every extracted capacitor.
+
+![Layout of integrator1](doc/integrator1_layout.png)
+
+The plot is made by `make layout-png` from the GDS that `make layout` writes. The capacitor array (top) holds the
+30 units of Cs1 and Ci1 in a common-centroid 5 by 7 core with dummy units in the spare places and a ring of dummies
+around it. OTA1 and the switches sit below, with the common-mode sense resistors at the bottom.
 
 ## Using it
 
-You need ngspice, the sky130A PDK under `$PDK_ROOT`, `signoff`, GNU make and Python 3 with numpy, scipy,
-pytest and matplotlib (`.ci/run` installs the Python packages).
+You need ngspice, Magic, the sky130A PDK under `$PDK_ROOT`, `signoff` (which also runs KLayout and Netgen), GNU
+make and Python 3 with numpy, scipy, pytest and matplotlib (`.ci/run` installs the Python packages).
 
 | Command | What it does |
 |---|---|
+| `make layout` | runs `layout/integrator1.tcl` in Magic and writes `build/layout/integrator1.gds` |
+| `make extract` | extracts integrator1 with `signoff extract` and merges its fingers into `build/extracted/integrator1_merged.spice` |
+| `make layout-png` | writes `doc/integrator1_layout.png` from the GDS |
+| `make crossings` | runs each block's shortest testbench at the three crossings of `sweeps/crossings.toml` (outside CI) |
 | `make tone` | runs the modulator on the -6 dBFS tone at tt and writes `doc/tone_spectrum.png` |
 | `make check` | runs the Python tests, prints `signoff/pending` and runs `signoff run` on every configuration |
 | `signoff sim signoff/modulator.toml BENCH --corner tt` | runs one testbench at one corner |
