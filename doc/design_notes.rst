@@ -276,6 +276,15 @@ Merged fingers binned as one wide device
    OTA1's output common mode with the trim DAC then read 22 to 36 mV where the schematic gives 2 to 14 mV. The
    merge keeps the finger count as nf now, and the extracted and schematic figures agree.
 
+Tone record against its ideal figure
+   In the CI run the 1024-cycle tone at tt gives 46.5 dB on the extracted integrator1, against 49.6 dB from the
+   ideal loop fed the same instants, so the circuit adds about -49 dBc where the plan allows -57 dBc. Earlier runs
+   of the same testbench gave 51.2 dB against 51.7 dB (first sizing of the rework, schematic) and 51.4 dB against
+   53.2 dB (an extracted netlist whose merged fingers were binned as one wide device). The ideal figure of a
+   1024-point record spreads about 6 dB with the tone's phase, so only the gap is read. Which non-ideality makes
+   the gap has not been traced yet (settling at tt is 0.22%, and the extra Ci1 from the unit fringe lowers the
+   first integrator's gain to about 0.47), and the tone has not been run at ss_cold.
+
 Layout of the first integrator
 ------------------------------
 

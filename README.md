@@ -19,44 +19,50 @@ OTA's folding nodes trims the offset before the bitstream is flagged valid.
 
 ## Results
 
-The figures below come from one `signoff run signoff/modulator.toml` (the CI run of `.ci/run` on a clean
-clone, 8 cores), on the schematic netlists with junction areas and estimated wire loads. Nothing is drawn or
-extracted yet, and the model is not written, so no figure comes from either. The worst value over the four
-corners (tt, ss_hot, ss_cold, ff_cold) is given with its corner. The run ends `SIGNOFF OPEN`.
+The figures below come from one `signoff run` of each configuration, made by `.ci/run` on a clean clone (8 cores,
+SIGNOFF OPEN for `signoff/modulator.toml`, SIGNOFF PASS for `signoff/integrator1.toml`). integrator1 is simulated
+from its extracted layout (capacitance only, parallel fingers merged), and every other block from its schematic
+with junction areas and estimated wire loads. The model is not written yet, so no figure comes from it. The worst
+value over the four corners (tt, ss_hot, ss_cold, ff_cold) is given with its corner.
 
-| Row | Limit | Worst (corner) | Status |
-|---|---|---|---|
-| `tone_typical`: SNDR in 2 MHz, -6 dBFS tone, 1024 cycles | at least 45 dB | 51.5 dB (tt; the ideal loop on the same record gives 53.6 dB) | met |
-| `power` at 1.8 V, 27 C | at most 9 mW | 1.79 mW (tt) | met |
-| `powerdown_current` at 105 C | at most 5 uA | 0.26 uA (ff, 1.98 V) | met |
-| `dc_transfer`: sinc2 density against the ideal transfer | at most 2% FS | 3.41% FS (ss_cold, +0.25 V); 0.34% at tt | open |
-| `int1_settling`: error 4 ns into the integration phase | at most 1% | 32.9% (ss_cold); 4.1% at tt, 0.56% at ff_cold | open |
-| `ota1_phase_margin`, `ota2_phase_margin` | at least 60 deg | 81.7 and 77.4 deg (ff_cold) | met |
-| `ota1_cm_phase_margin`, `ota2_cm_phase_margin` | at least 45 deg | 83.7 and 84.6 deg (ff_cold) | met |
-| `trim_range`: signed span from the centre | at least 24 mV | 30.4 mV (ff_cold) | met |
-| `trim_reference_phase_margin` | at least 45 deg | 80.1 deg (ss_cold) | met |
-| `wake_settling`: bias currents and OTA outputs to 1% | at most 1 us | 1.16 us (ss_cold); 0.67 us at tt | open |
-| `bias_startup`: core current 1 us after enable | at least 1 uA | 6.7 uA (ss_cold) | met |
-| `trim_sign` (project): density change from code 0 to 63 | at least 48 mV | 73.2 mV (tt) | met |
-| `trim_step` (project) | 0.85 to 1.15 mV | 1.28 mV (ss_cold); 1.01 mV at tt | open |
-| `trim_bit_weights` (project) | at most 0.5 LSB | 0.74 LSB (ss_cold); 0.28 LSB at tt | open |
-| `ota1_gain_over_swing`, `ota2_gain_over_swing` (project) | at least 50 and 45 dB | 50.3 dB (ss_hot), 51.6 dB (ss_cold) | met |
-| `ota1_cm_control`, `ota2_cm_control` (project) | at most 30 mV | 9.5 and 12.7 mV (ss_hot) | met |
-| clock generator gaps (project) | see `signoff/modulator.toml` | non-overlap 0.23 to 0.53 ns, gated gap 0.17 ns (ff_cold) | met |
-| `comparator_decision` (project), 1 mV input | at most 2 ns | 1.30 ns (ss_cold), no wrong decision | met |
-| `sndr`, `enable_to_ready`, `offset_trimmed`, `density_agreement` | | not measured, the model is not built | open |
-| logic and flow rows | | not measured, the controller is not built | open |
+| Row | Limit | Worst (corner) | Netlist | Status |
+|---|---|---|---|---|
+| `tone_typical`: SNDR in 2 MHz, -6 dBFS tone, 1024 cycles | at least 45 dB | 46.5 dB (tt); the ideal loop on the same record gives 49.6 dB | extracted integrator1 | met |
+| `power` at 1.8 V, 27 C | at most 9 mW | 3.34 mW (tt) | extracted integrator1 | met |
+| `powerdown_current` at 105 C, clock held low and high | at most 5 uA | 0.27 uA (ff_cold) | extracted integrator1 | met |
+| `dc_transfer`: sinc2 density against the ideal transfer | at most 2% FS | 0.67% FS (ff_cold, +0.25 V) | extracted integrator1 | met |
+| `int1_settling`: error 4 ns into the integration phase | at most 1% | 1.41% (ss_cold); 0.87% ss_hot, 0.22% tt, 0.20% ff_cold | extracted | open |
+| `ota1_phase_margin`, `ota2_phase_margin` | at least 60 deg | 69.7 deg (ff_cold), 77.4 deg (ff_cold) | extracted, schematic | met |
+| `ota1_cm_phase_margin`, `ota2_cm_phase_margin` | at least 45 deg | 97.8 and 84.6 deg (ff_cold) | extracted, schematic | met |
+| `trim_range`: signed span from the centre | at least 24 mV | 28.4 mV (ff_cold) | extracted integrator1 | met |
+| `trim_reference_phase_margin` | at least 45 deg | 83.1 deg (ss_cold) | schematic | met |
+| `wake_settling`: bias currents and OTA outputs to 1% | at most 1 us | 0.84 us (ss_cold) | extracted integrator1 | met |
+| `bias_startup`: core current 1 us after enable | at least 1 uA | 6.7 uA (ss_cold) | schematic | met |
+| `trim_sign` (project): density change from code 0 to 63 | at least 48 mV | 79.8 mV (tt) | extracted integrator1 | met |
+| `trim_step` (project) | 0.85 to 1.15 mV | 0.90 mV (ff_cold) to 1.07 mV (ss_cold) | extracted integrator1 | met |
+| `trim_bit_weights` (project) | at most 0.5 LSB | 0.35 LSB (ss_cold) | extracted integrator1 | met |
+| `trim_range_mismatch` (project), 8 samples at tt and ss_cold | at least 24 mV | 25.9 mV (tt, sample 1) | extracted integrator1 | met |
+| `trim_bit_weights_mismatch` (project), 8 samples | at most 0.5 LSB | 0.82 LSB (ss_cold, sample 5) | extracted integrator1 | open |
+| `offset_untrimmed_core` (project), 8 samples | at most 20 mV | 5.7 mV (ss_cold, sample 2) | extracted integrator1 | met |
+| `ota1_gain_over_swing`, `ota2_gain_over_swing` (project) | at least 50 and 45 dB | 50.9 dB (ss_hot), 51.6 dB (ss_cold) | schematic OTAs | met |
+| `ota1_cm_control`, `ota2_cm_control` (project) | at most 30 mV | 14.8 mV (ff_cold), 12.7 mV (ss_hot) | schematic OTAs | met |
+| `ota1_cm_with_dac` (project), codes 0, 32, 63 | at most 20 mV | 14.2 mV (ff_cold) | extracted integrator1 | met |
+| clock generator gaps (project) | see `signoff/modulator.toml` | non-overlap 0.23 to 0.54 ns, gated gap 0.17 ns (ff_cold) | schematic | met |
+| `comparator_decision` (project), 1 mV input | at most 2 ns | 1.30 ns (ss_cold), no wrong decision | schematic | met |
+| `int1_phase_margin` (`signoff/integrator1.toml`), integrator1 alone | at least 60 deg | met at every corner, with zero DRC errors and an LVS match | extracted | met |
+| `sndr`, `enable_to_ready`, `offset_trimmed`, `density_agreement` | | not measured, the model is not built | | open |
+| logic and flow rows | | not measured, the controller is not built | | open |
 
-![Spectrum of the transistor-level tone at tt](doc/tone_spectrum.png)
+The ideal figure of a 1024-point record spreads about 6 dB with the tone's phase, so it is not the loop's SQNR
+(49.0 to 49.9 dB over 2^16 points). The gap between the transistor record and its ideal figure (3.1 dB, about
+-49 dBc added) is the circuit's share. Its source has not been traced yet, and the tone has not been run at ss_cold.
 
-The spectrum above is the `tone` testbench record of the same run (schematic, tt, 1024 points, Hann window),
-plotted by `python3 -m sdm.plot_tone`.
+The planted circuit fault `tests/faults/trim_bits_swapped.patch` (trim bits 4 and 0 swapped in the core) is caught
+by `trim_bit_weights`, and the layout fault `tests/faults/ci_unit_unwired.patch` by integrator1's LVS.
 
-The planted circuit fault `tests/faults/trim_bits_swapped.patch` swaps trim bits 4 and 0 in the core. It is
-aimed at `trim_bit_weights`, which still misses at ss_cold without the fault, so the fault check is open too.
-
-The shortest bench of each block has not yet been run at the crossings of the supply and temperature ranges
-(slow and cold, fast and hot at low supply, passives against transistors). That waits for the corner work.
+The crossings of the supply, temperature and passive ranges that the four corners miss were run once with
+`make crossings`, outside CI. Their table is in `doc/design_notes.rst`. Two rows miss there and stand in
+`signoff/pending`.
 
 ## Blocks
 
@@ -140,21 +146,32 @@ testbenches. `tests/` holds its tests, with their inputs in `tests/cases/` and t
 
 ## Simulation time
 
-The whole modulator holds about 340 MOSFETs and 42 MIM units. With KLU, a 0.2 ns largest step and only the
-needed nodes saved, its transient took about 1.1 CPU-minutes per simulated microsecond in a short run at tt, and about 1.3 in the
-tone testbench under the load of a full sign-off run. In the CI run above, the tone testbench (11.1 us)
-took 14.5 minutes and each DC run (5.8 us) 6.3 to 10.5 minutes, 7.0 to 7.1 minutes at tt, just over the
-7-minute aim there.
+The whole modulator holds about 340 MOSFETs and 42 MIM units in its schematic, and the extracted integrator1 adds 775 wiring
+capacitors. The whole-modulator testbenches start from an operating point with EN high and RST high, so only the
+wake testbench simulates the wake. Each prints the supply current of that operating point, and a bias core at zero
+current fails it. The CI run above took 14.9 minutes of wall time and 99 CPU-minutes on 8 cores. Each testbench
+run is one ngspice thread, so its CPU time is its wall time.
 
-| CI run (`.ci/run`, clean clone) | Wall time | CPU time |
-|---|---|---|
-| 8 cores | 26 minutes | 161 minutes |
-| 2 cores (estimate from the CPU time) | about 85 minutes | 161 minutes |
+| Testbench | Runs | CPU time, all runs | Longest run |
+|---|---|---|---|
+| `dc` | 12 | 60.1 min | 6.5 min (ff_cold, -0.3 V) |
+| `wake` | 4 | 11.4 min | 3.8 min (ff_cold) |
+| `tone` | 1 | 9.1 min | 9.1 min (tt) |
+| `trim_sign` | 1 | 5.4 min | 5.4 min (tt) |
+| `trim` (with 16 mismatch runs) | 20 | 4.8 min | 0.3 min |
+| `clock_gaps` | 4 | 4.3 min | 1.1 min |
+| `int1_settle` | 4 | 1.3 min | 0.3 min |
+| `powerdown` | 4 | 0.6 min | 0.1 min |
+| `comparator`, `ota1_loop`, `ota2_loop`, `trimref_loop` | 16 | 1.1 min | 0.1 min |
+| `signoff/integrator1.toml` (DRC, LVS, extraction, its row and fault) | | under 1 min | |
 
-On 2 cores CI misses the 30-minute aim. The 2-core figure is an estimate and was not run.
+The times per testbench are read from the run folders of that CI run. On 2 cores the 99 CPU-minutes would take
+about 50 minutes, an estimate that was not run.
 
 ## Not built yet
 
-The real-number SystemVerilog model, the controller (`rtl/sdm_ctrl.sv`) with its bench and flow, and the layout
-of integrator1 are not written yet. The rows that depend on them (SNDR at every corner, enable to ready,
-trimmed offset, model agreement, the logic and flow rows) stand in `signoff/pending`.
+The real-number SystemVerilog model, the controller (`rtl/sdm_ctrl.sv`) with its bench and flow, and the model's
+circuit fault are not written yet. The rows that depend on them (SNDR at every corner, enable to ready, trimmed
+offset, model agreement, the logic and flow rows) stand in `signoff/pending`, with the two rows still missed after
+their recorded attempts (`int1_settling` at ss_cold on the extracted cell and `trim_bit_weights_mismatch` at
+ss_cold).
