@@ -4,9 +4,13 @@ PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff layout extract layout-png tone crossings clean
+.PHONY: check packages test signoff layout extract layout-png tone crossings calibrate sweep datasheet clean
 
-check: test signoff
+check: packages test signoff
+
+# Python packages the scripts import
+packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 test:
 	$(PYTHON) -m pytest -v tests
@@ -37,7 +41,7 @@ signoff: extract
 		signoff run $$config || exit 1; \
 	done
 
-tone: extract
+tone: packages extract
 	rm -rf build/tone
 	signoff sim signoff/modulator.toml tone --corner tt --out build/tone
 	$(PYTHON) -m sdm.plot_tone build/tone doc/tone_spectrum.png
@@ -46,6 +50,28 @@ tone: extract
 crossings: extract
 	mkdir -p build
 	-signoff run sweeps/crossings.toml 2>&1 | tee build/crossings.log
+
+# Whole wake and trim search on transistors at tt, with the controller RTL in ngspice through d_cosim
+calibrate: extract
+	rm -rf build/calibrate
+	mkdir -p build/calibrate
+	printf '`timescale 1ns / 1ps\n' > build/calibrate/timescale.v
+	iverilog -g2012 -o build/calibrate/sdm_ctrl.vvp build/calibrate/timescale.v rtl/sdm_ctrl.sv
+	signoff sim sweeps/calibrate.toml calibrate --corner tt --out build/calibrate/run 2>&1 | tee build/calibrate/calibrate.log
+
+# Model at every corner, then SNDR against amplitude at tt and at the corner with the lowest SNDR
+sweep: packages extract
+	rm -rf build/model build/sweep
+	signoff sim signoff/modulator.toml model --out build/model
+	$(PYTHON) -m sdm.model_sweep build/model build/sweep
+
+# Curves of the datasheet, from the sweep's model runs and typical runs of the transistor testbenches
+datasheet: sweep layout-png
+	rm -rf build/datasheet
+	signoff sim signoff/modulator.toml dc --corner tt --out build/datasheet/dc
+	signoff sim signoff/modulator.toml int1_settle --corner tt --out build/datasheet/int1_settle
+	signoff sim signoff/modulator.toml ota1_loop --corner tt --out build/datasheet/ota1_loop
+	$(PYTHON) -m sdm.datasheet_plots build doc
 
 clean:
 	rm -rf build

@@ -92,5 +92,9 @@ let error_pct = abs(at_4ns - final) / abs(final - start) * 100
 let step_v = final - start
 let p2_long_ns = (p2_fall - p2_rise) * 1e9
 print error_pct step_v p2_long_ns
+
+* Keep the step for the datasheet
+set wr_singlescale
+wrdata int1_settle_step.txt out v(p2)
 .endc
 .end

@@ -152,6 +152,8 @@ let ota_ugf_mhz = ota_ugf/1e6
 print pm_deg
 print ugf_mhz
 print ota_ugf_mhz
+set wr_singlescale
+wrdata ota1_loop_gain.txt loop_db loop_ph
 alter @iprobep[acmag] = 0
 alter @iproben[acmag] = 0
 

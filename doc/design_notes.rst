@@ -461,3 +461,184 @@ capacitors high. Every result of that run is listed, failures too, and the rows 
 
 Two rows miss there: the trim step (0.846 mV at ff_cold_rchigh, against 0.85 mV) and OTA1's gain over its swing
 (49.8 dB at ff_hot_lowv, against 50 dB). Their causes have not been analysed yet, and no mend has been tried.
+
+Real-number model
+-----------------
+
+The model in ``model/`` is one SystemVerilog module a block and runs in Icarus with the controller RTL. Both
+integrators follow their difference equations with the gain of their capacitor ratio. Each OTA's input error is
+read from its measured static transfer, and the charge balance on the summing node,
+u[n+1] = u[n] + a (x - y) + e(u[n]) - (1 + a) e(u[n+1]), is solved by fixed-point iteration. The first
+integrator then keeps the fraction of its step that its settling table gives for that step size, so slewing is
+carried. The comparator has its offset and hysteresis. The trim DAC is the 64-code table of input-referred
+offset, and the noise of both phases is one seeded Gaussian draw a cycle at the input. With ideal parameters
+the model gives the ideal loop of ``sdm/loop.py`` bit for bit (``tests/test_model.py``).
+
+Each model testbench measures its own parameters at its corner and sample through ``sdm/model_params.py``, which
+writes small decks around the listed cells (bias, extracted integrator1, integrator2, trim reference and DAC,
+comparator, clock generator) and fails when a deck fails, falls back to a transient operating point or leaves a
+value unsettled. The figures below come from ``signoff sim signoff/modulator.toml model`` at the four corners
+(model, with integrator1 extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - OTA1 gain at +-0.9 V differential output
+     - 496
+     - 427
+     - 401
+     - 513
+   * - first integrator error at p2 falling, 0.9 V step
+     - 0.19%
+     - 0.43%
+     - 0.41%
+     - 0.13%
+   * - trim table, code 0 and mean step
+     - 29.1 mV, 0.925 mV
+     - 29.3 mV, 0.932 mV
+     - 33.8 mV, 1.073 mV
+     - 28.4 mV, 0.902 mV
+   * - noise at the input per sample, p1 and p2 (estimate from .noise)
+     - 135 and 424 uV
+     - 147 and 432 uV
+     - 113 and 320 uV
+     - 120 and 411 uV
+   * - wake, bias and OTA outputs within 1%
+     - 0.55 us
+     - 0.69 us
+     - 0.85 us
+     - 0.40 us
+
+Non-ideality budget
+   The ideal loop gives 49.0 to 49.9 dB over the tone's phase on 2^16 points at -6 dBFS, so the 48 dB row
+   leaves about -57 dBc for every non-ideality together (-60 dBc design). ``python3 -m sdm.model_budget`` reruns
+   the model with one measured group at a time and the rest ideal, from the parameter file of a model run, and
+   gives the power each group adds to the same record. The figures below are from the ss_cold and tt parameter
+   files of the runs above. A group whose SNDR lands within about 0.3 dB of the ideal record is inside the
+   spread that any small change of the loop's state gives the quantization noise of one record, so its added
+   figure is an upper bound rather than a measurement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Non-ideality
+     - Budget
+     - Estimate from the design
+     - Model, tt
+     - Model, ss_cold
+   * - thermal noise (estimate from .noise)
+     - -66 dBc
+     - -67.5 dBc (445 uV per sample at the input, OSR 25)
+     - -58.7 dBc
+     - below resolution (50.10 dB)
+   * - first integrator settling
+     - -65 dBc
+     - under -65 dBc
+     - -57.9 dBc
+     - below resolution (50.86 dB)
+   * - OTA1 and OTA2 static transfer (gain and distortion)
+     - -62 dBc
+     - under -65 dBc
+     - -63.5 and -58.4 dBc
+     - -84.1 and -58.5 dBc
+   * - comparator, capacitor ratios, trim table
+     - 
+     - negligible
+     - below resolution, below, -69.5 dBc
+     - below, below, -66.6 dBc
+   * - all together
+     - -57 dBc max, -60 dBc design
+     - 
+     - -63.4 dBc (49.40 dB)
+     - -60.4 dBc (49.23 dB)
+
+Model parameters from operating points that never converged
+   Every DC sweep point of the transfer and trim decks needed gmin stepping, even 0.1 uV from a converged point,
+   and at ss_cold the sweeps and four of eight mismatch samples fell back to ngspice's transient operating point.
+   The Newton trouble sits at OTA1's CMFB mirror diode (gate on the cascode drain CMO). The transfer and trim
+   parts are transients from power-down that hold each target or code until its drift over the last 20 ns is
+   under a limit, and at tt they agree with true operating points within 0.8 uV.
+
+Trim table about 1 mV low at code 0
+   The first trim deck held P1DCAL high together with p2d, which shorted VCM to the references through the bottom
+   plate switches. P1DCAL is held low as in p2, and the table agrees with the trim testbench within 0.001 mV at
+   tt.
+
+Settling read against a kicked output
+   The output takes a 2 mV kick as p2 rises and falls, so the small steps read wrong errors. The settled value is
+   read 1 ns before the long p2 ends and the error is taken against the ideal step.
+
+Sampling noise under kT/C
+   .noise gives the sampling phase 0.74 of kT/C, because the kit's switch in triode makes about 70% of 4kT/R
+   (a lone switch with 250 fF gives 108 uV against 129 uV). The figure stays as .noise gives it and is marked as
+   an estimate.
+
+A weak first OTA made the parameter benches fail
+   With one of the two OTA1 bias units left out, the trim deck's codes still drifted 2 to 3 uV over the last
+   20 ns of a slot, against a 2 uV limit, and a slot half as long again barely reduced it. The model needs each
+   offset to about 1% of a step, so the limit is 10 uV. OTA1's transfer is also kept over the range where it
+   holds a gain of 20 (at least +-0.3 V), and the model clips the integrator at the table's ends, so a slow or
+   weak OTA gives a figure instead of a failed run.
+
+Controller
+----------
+
+``rtl/sdm_ctrl.sv`` follows the plan's sequence and counts (READY 1764 CLKD cycles after EN rises, of which
+2 are the reset synchronizer), with three changes that its testbenches and flow forced.
+
+Low end of the trim range
+   The six trials only ever measure codes 1 to 63, so a search that rejected every trial could not tell an offset
+   just inside the range from one beyond it, and offsets between -31.2 and -30.7 mV ended at code 0 with
+   ``saturated`` set, up to one step off. When the first five trials are rejected, the last trial now measures
+   code 0. Code 0 rejected ends at code 0 with ``saturated``. Code 0 kept leaves code 1 between codes 0 and 2;
+   its sum is taken as the mean of theirs, so code 0 wins where 3 S0 + S2 <= 0 and code 2 where S0 + 3 S2 > 0.
+   The logic testbench found no failure over 508 offsets from -33 to +33 mV afterwards.
+
+Setup at the slow corner
+   The first flow run missed setup by 6.8 ns at ss_100C_1v60. The path ran from the comparator decision through
+   the sum's adder, the keep decision, the bracket compares and the final code into TRIM. The sums now take the
+   retimed bitstream, so each tap weighs the decision of the cycle before, and the keep decision reads the
+   registered sum (the last tap weighs 1, so the new sum is positive exactly when the old one is at least 0 after
+   a high decision or at least 2 after a low one). The bracket is settled in the two cycles after CAL opens, and
+   TRIM takes its final code 2 cycles after CAL, 6 before READY.
+
+Input delay of D
+   With D constrained 4.5 ns after CLKD, the decision's own path to the sum registers missed by 0.5 ns. With the
+   retimed bitstream D reaches one register only.
+
+Controller flow
+---------------
+
+``flow/run.py`` runs the PDK's stock OpenROAD flow for sky130hd on the controller from a copy of the RTL in its
+run folder, then times the routed design at ss_100C_1v60 and ff_n40C_1v95, each alone, with a 5% derate.
+
+Ripple adders
+   The platform's adder map built ripple carries from full adders, and synthesis left -12.6 ns. ``ADDER_MAP_FILE``
+   is empty, so Yosys builds prefix adders.
+
+ABC clock target
+   The flow read the SDC's 10 ns period as 10 ps for ABC. ``ABC_CLOCK_PERIOD_IN_PS`` is 10000.
+
+Unconstrained EN
+   EN is asynchronous and had no input delay. It has an unclocked input delay of 0 with a 5 ns maximum delay and no
+   hold check, and the timing script stops if ``check_setup`` is not clean.
+
+Calibration on transistors
+--------------------------
+
+``make calibrate`` runs the whole modulator at tt (``sweeps/calibrate.toml``, integrator1 extracted) with the
+controller RTL in ngspice through d_cosim, from power-down through the wake and the search, with a fixed input
+offset applied as 125 nA into one summing node of integrator 1 (the charge of a 5 mV differential input each
+cycle).
+
+Controller clock through a bridge
+   The first run ended at code 63 with ``saturated`` and READY after 12.8 us, 1285 CLKD cycles. d_cosim cannot step
+   Icarus back when ngspice rejects a time step, so the analog CLKD's edges reached the controller more than once.
+   With an XSPICE clock at the instant CLKD rises the trials land on their planned cycles. The controller then
+   reads only D and EN through bridges.
+

@@ -21,7 +21,8 @@ says what changed, and the last column names the row or run that covers the case
      - high
      - Non-idealities budgeted at -57 dBc in total. The SNDR bench fixes one tone and prints the ideal figure of
        that record beside the result.
-     - ``sndr`` (model, every corner). Not run yet, because the model is not built.
+     - ``sndr`` (model, every corner, 505 kHz tone on 2^16 points at a fixed phase), ``ideal_sndr_db`` printed
+       beside it. Runs.
    * - R2
      - The ideal loop over a 1024-point record gives 46.4 to 55.7 dB depending on bin and phase, so the 45 dB
        transistor row has no budget unless the record is fixed.
@@ -61,34 +62,37 @@ says what changed, and the last column names the row or run that covers the case
      - high
      - ``trim_range`` is signed, on the core operating point. A whole-modulator run shows the density falling
        from code 0 to code 63. The model will take its trim sign and weights from the trim bench.
-     - ``trim_range`` (every corner) and the project row ``trim_sign`` (tt). Run. The model part waits for the
-       model.
+     - ``trim_range`` (every corner) and the project row ``trim_sign`` (tt). Run. The model measures its
+       64-code table on the transistors at each corner and sample, so a wrong sign moves ``offset_trimmed``.
    * - R8
      - With every trial kept there is no rejected sum, and a register left at 0 wins the bracket, so code 64
        wraps to 0.
      - medium
      - An absent sum counts as larger than any measured one; the search stops at 63 or 0 and sets
-       ``saturated``.
-     - Logic bench cases at codes 0, 1, 62, 63 and beyond both ends. Not built yet (controller).
+       ``saturated``. Code 0 is measured in the last trial when every earlier one was rejected, so ``saturated``
+       at the low end means an offset beyond the table (see the design notes).
+     - ``logic_bench`` cases at best codes 0, 1, 62, 63 and beyond both ends. Runs. The planted fault
+       ``bracket_keeps_larger`` is caught by it.
    * - R9
      - A synchronous reset never acts with the clock held, so ``saturated``, the bitstream and the sums can stay
        stale and READY high into the next wake.
      - medium
      - EN low resets every register asynchronously, and a two-stage synchronizer releases it.
-     - ``logic_reset`` with the clock held while EN is low. Not built yet (controller).
+     - ``logic_reset`` with the clock held low and high while EN is low, at power-up and in the middle of a
+       calibration. Runs.
    * - R10
      - At a 0.4 V DC test input the first integrator reaches 0.47 V per side, beyond the 0.45 V that OTA1 is
        built for.
      - low
      - DC inputs at -0.3, +0.02 and +0.25 V, inside the envelope of the -6 dBFS tone.
-     - ``dc_transfer`` (every corner). Runs. ``density_agreement`` waits for the model.
+     - ``dc_transfer`` and ``density_agreement`` (every corner). Run.
    * - R11
      - A unit current tied to the constant-gm bias scales the trim step by 2.2 from -40 C to 105 C, and the
        residual reaches 1.19 mV.
      - medium
      - The unit current is VREFP - VREFN across R_T, ratioed to the bias resistor, so the step follows R_B/R_T.
-     - ``trim_range``, project row ``trim_step`` (every corner), ``trim_reference_phase_margin``. Run.
-       ``offset_trimmed`` waits for the model.
+     - ``trim_range``, project row ``trim_step`` (every corner), ``trim_reference_phase_margin``,
+       ``offset_trimmed`` (model, every corner, 8 samples). Run.
    * - R12
      - The blocks add up to about 280 MOSFETs, so whole-modulator runs dominate CI: about 25 minutes on 8
        cores and 85 to 95 minutes on 2.
@@ -102,15 +106,15 @@ says what changed, and the last column names the row or run that covers the case
      - medium
      - The trim bench also measures codes 1, 2, 4, 8 and 16 and prints the largest bit-weight error. The
        model will take each measured weight.
-     - Project row ``trim_bit_weights`` (every corner). Runs. The model part waits for the model.
+     - Project row ``trim_bit_weights`` (every corner). Runs. The model takes the offset at all 64 codes.
    * - S2
      - Loop benches are AC at the balanced point, so a gain that drops with swing (HD3 near -52 dBc at
        ss_cold) passes every row while the model, on the balanced gain, still reports over 48 dB.
      - medium
      - The loop benches sweep each OTA's static transfer over its budgeted swing and print its lowest gain.
        The model will use that curve, and its SNDR tone will sit below 667 kHz so HD3 stays in band.
-     - Project rows ``ota1_gain_over_swing`` and ``ota2_gain_over_swing`` (every corner). Run. The model part
-       waits for the model.
+     - Project rows ``ota1_gain_over_swing`` and ``ota2_gain_over_swing`` (every corner). Run. The model reads
+       each OTA's static transfer over +-0.9 V differential, loaded as in the core, and its tone sits at 505 kHz.
    * - S3
      - Against the end of a normal p2, or the held value, the settling bench would read about 0.4% where the
        true error at 4 ns is 2%, because charge not moved by the end of p2 is lost.
@@ -167,7 +171,8 @@ on schematic runs.
      - medium
      - The README and the design notes say so where the figure is quoted, and the gap between the transistor
        record and its ideal figure is read as the circuit's share.
-     - ``tone_typical`` with its ideal figure. The long record waits for the model.
+     - ``tone_typical`` with its ideal figure, and ``sndr`` (model) with the ideal figure of its own 2^16-point
+       record.
    * - F5
      - CI took 161 CPU-minutes and the tone 14.5 minutes, and the extracted integrator1 and the model benches
        still had to fit in 30 minutes on 8 cores.
@@ -206,8 +211,16 @@ Review of the revised plan
      - Trim weights taken at code 0, where OTA1 carries the whole imbalance, misplace the centre codes by 0.25
        to 1.4 mV, so the model's trimmed offset could pass while the transistors fail.
      - medium
-     - The model will take the input-referred offset at all 64 codes, one sweep per corner and sample.
-     - ``offset_trimmed`` (model, every corner, 8 samples). Not built yet, the model comes next.
+     - The model takes the input-referred offset at all 64 codes, one transient sweep per corner and sample
+       on the bias, the extracted integrator1, the trim reference and the DAC.
+     - ``offset_trimmed`` (model, every corner, 8 samples). Runs.
+   * - R15
+     - At 2^14 points and bin 83 the ideal loop gives 48.7 to 50.6 dB over the tone's phase, so with the
+       budgeted non-idealities the worst corner would be decided by the record.
+     - medium
+     - The SNDR record is 2^16 points with the tone at bin 331 (505 kHz) at a fixed phase, and the ideal loop's
+       figure for the same record is printed beside it. Non-idealities are budgeted at -60 dBc, -57 dBc at most.
+     - ``sndr`` (model, every corner) with ``ideal_sndr_db``, and the budget table in the design notes. Runs.
    * - R16
      - Ideal wire capacitors in the drawn cell and in the OTA it instantiates fail LVS, and five units a side
        have no exact common centroid in a 30-unit array.
@@ -218,6 +231,6 @@ Review of the revised plan
    * - R17
      - At 161 CPU-minutes CI had no room for the extracted integrator1 and the model's 32 offset runs.
      - high
-     - Testbenches start from an operating point, the tone keeps within 15 minutes, and the model benches will
-       make their parameters on small netlists.
+     - Testbenches start from an operating point, the tone keeps within 15 minutes, and the model benches make
+       their parameters on small netlists (about 35 CPU-seconds a run, 15 under mismatch).
      - CI wall and CPU time per testbench in the README.

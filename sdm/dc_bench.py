@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sdm import density, waveform
+from sdm import density, model, model_bench, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILED = re.compile(r"(?im)^\s*error\b|simulation\(s\) aborted|timestep too small")
@@ -18,6 +18,11 @@ SETTLE = 20
 CYCLES = 500
 RESET_RELEASE = 57.5e-9
 PERIOD = 10e-9
+TRIM_CODE = 32
+
+# Devices are silent in an ngspice transient, so the model runs without its noise here; the
+# bench starts from an operating point with EN high, so it runs without its wake too.
+MODEL_PARTS = {"transfer", "settle", "trim", "comparator"}
 
 
 def write_deck(folder, vin):
@@ -78,6 +83,14 @@ def transistor_density(folder, vin, vdd):
     return density.ones_density(after[SETTLE:SETTLE + CYCLES], (CYCLES + 1) // 2)
 
 
+def model_density(folder, vin):
+    """The model's density at the same input, code and record, from the same reset release."""
+    params = model_bench.parameters(folder, MODEL_PARTS)
+    params.update(noise_p1_v=0.0, noise_p2_v=0.0, wake_s=0.0)
+    bits, _ = model.run(folder, params, np.full(SETTLE + CYCLES, vin), mode="fixed", code=TRIM_CODE, name="dc_model")
+    return density.ones_density(bits[SETTLE:SETTLE + CYCLES], (CYCLES + 1) // 2)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vin = float(os.environ["SIGNOFF_VIN"])
@@ -86,6 +99,9 @@ def main():
     print(f"density = {measured:.5f}")
     print(f"ideal_density = {density.ideal_density(vin):.5f}")
     print(f"transfer_error_pct_fs = {density.transfer_error_pct_fs(measured, vin):.3f}")
+    modelled = model_density(folder, vin)
+    print(f"model_density = {modelled:.5f}")
+    print(f"agreement_pct_fs = {density.agreement_pct_fs(modelled, measured):.3f}")
 
 
 if __name__ == "__main__":

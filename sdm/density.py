@@ -40,3 +40,11 @@ def ideal_density(vin):
 def transfer_error_pct_fs(density, vin):
     """Input-referred error of a measured density, in percent of full scale (0.6 V)."""
     return abs((2 * density - 1) * FULL_SCALE_V - vin) / FULL_SCALE_V * 100
+
+
+def agreement_pct_fs(first, second):
+    """Difference of two densities, input-referred, in percent of full scale."""
+    for value in (first, second):
+        if not 0.0 <= value <= 1.0:
+            raise ValueError(f"a density lies between 0 and 1, got {value}")
+    return abs(first - second) * 2 * 100

@@ -55,3 +55,15 @@ def test_bad_bitstream_fails(bits):
 def test_too_short_fails():
     with pytest.raises(ValueError):
         density.ones_density(np.ones(100, dtype=int), 250)
+
+
+def test_agreement_known_answer_in_both_orders():
+    # 0.5 and 0.51 differ by 0.012 V at the input, 2% of full scale
+    assert density.agreement_pct_fs(0.5, 0.51) == pytest.approx(2.0)
+    assert density.agreement_pct_fs(0.51, 0.5) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("pair", [(1.2, 0.5), (0.5, -0.1), (float("nan"), 0.5)])
+def test_agreement_of_a_bad_density_fails(pair):
+    with pytest.raises(ValueError):
+        density.agreement_pct_fs(*pair)
