@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each entry is a failure met while the blocks were designed, with its cause and the fix. Figures come from the
-schematic unless they are marked as coming from the extracted integrator1. None comes from the model. Block figures come from that block's testbench in
+schematic unless they are marked as coming from the extracted integrator1 or from the model. Block figures come from that block's testbench in
 ``signoff sim signoff/modulator.toml BENCH --corner CORNER`` runs or from scratch decks of the same block.
 Whole-modulator figures come from the ``tone``, ``dc``, ``trim`` and ``int1_settle`` testbenches at the corner
 named, and the figures quoted as current are those of the CI sign-off run recorded in the README.
@@ -642,3 +642,29 @@ Controller clock through a bridge
    With an XSPICE clock at the instant CLKD rises the trials land on their planned cycles. The controller then
    reads only D and EN through bridges.
 
+Result
+   The run of ``make calibrate`` (tt, integrator1 extracted, the controller RTL in d_cosim) and the model with the
+   parameters of a ``signoff sim signoff/modulator.toml model --corner tt`` run and the same -5 mV offset added to
+   its trim table (the current into the P summing node lowers u1, so it acts as a negative input) give:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Transistors
+        - Model
+      * - final code
+        - 26
+        - 26
+      * - ``saturated``
+        - 0
+        - 0
+      * - EN rising to READY
+        - 17.633 us
+        - 17.648 us
+      * - offset left after the trim
+        - -0.061 mV (sinc2 over 280 cycles after READY)
+        - 0.019 mV (sinc2 over 8191 cycles after READY); 0.028 mV in the trim table at code 26
+
+   The two READY times differ by where each bench places EN within the clock period. The transistor run took
+   about 51 minutes of one core.

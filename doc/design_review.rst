@@ -234,3 +234,47 @@ Review of the revised plan
      - Testbenches start from an operating point, the tone keeps within 15 minutes, and the model benches make
        their parameters on small netlists (about 35 CPU-seconds a run, 15 under mismatch).
      - CI wall and CPU time per testbench in the README.
+
+Review of the controller
+------------------------
+
+The controller departs from the plan in three places, each described in the design notes: the last trial
+measures code 0 when every earlier trial was rejected, the sums take the retimed decision, and the bracket is
+settled in the two cycles after CAL opens. The first two rows below were found by the controller's own
+testbench and flow. The three changes were then reviewed against the plan with a cycle-exact Python copy of
+the RTL (checked against Icarus on 30 runs) and with Icarus runs, and no failing case was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The six trials measure codes 1 to 63 only. An offset of -30.6 mV, just inside the range, ended at code 0
+       with ``saturated`` set and 0.9 mV left where code 1 leaves 0.1 mV.
+     - medium
+     - When the first five trials are rejected the last one measures code 0, and code 1's sum is taken as the
+       mean of the sums at codes 0 and 2.
+     - ``logic_bench`` cases with best codes 0, 1 and 2 and beyond the low end. Runs.
+   * - C2
+     - At ss_100C_1v60 the path from D through the sum's adder, the bracket compares and the final code missed
+       setup by 6.8 ns.
+     - high
+     - The sums take the retimed decision, the keep decision reads the registered sum, and the bracket is settled
+       after CAL opens.
+     - ``flow_setup_slow`` and the other flow rows. Run.
+   * - C3
+     - Review of the three changes: 681 offsets from -34 to +34 mV in Icarus and 6801 in the Python copy, the
+       worked case at -30.6 mV, 270 runs with 445 uV of noise near the low end, the trim tables of the tt and
+       ss_cold model runs shifted to put zero near codes 0, 1, 2, 31, 62 and 63, and EN dropped at 41 points
+       of the sequence. No failing case. The kept and rejected codes of a normal bracket differ by one, every
+       sum stays within 16 bits, and TRIM moves at most two steps after CAL opens, which the loop recovers
+       from within the 6 cycles before READY.
+     - none
+     - No change. The interpolated code 1 assumes that bits 0 and 1 are weighted in proportion, and a bit-0
+       weight error e adds about e/2 to the worst offset left.
+     - ``logic_bench``, ``offset_trimmed`` (model, every corner, 8 samples).

@@ -118,8 +118,11 @@ def plot_trim(runs, output):
 def plot_settling(runs, output):
     folder = corner_folders(runs, "int1_settle")[0]
     time, (out, phase) = waveform.read_wrdata(folder / "int1_settle_step.txt", 2)
-    start = time[-1] - 12e-9
-    chosen = time > start
+    rises = waveform.rising_edges(time, phase, phase.max() / 2)
+    if rises.size == 0:
+        raise SystemExit(f"no p2 edge in {folder / 'int1_settle_step.txt'}")
+    start = rises[-1] - 2e-9
+    chosen = (time > start) & (time < rises[-1] + 10e-9)
     figure, axes = plt.subplots(figsize=SIZE, dpi=100)
     axes.plot((time[chosen] - start) * 1e9, out[chosen], label="output difference (V)")
     axes.plot((time[chosen] - start) * 1e9, phase[chosen] / phase.max() * np.abs(out[chosen]).max(), linestyle="--",

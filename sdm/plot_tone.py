@@ -27,7 +27,7 @@ def main():
     axes.axvline(2, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Level (dBFS)")
-    axes.set_title(f"Transistor-level tone, schematic, tt: SNDR {sndr:.1f} dB in 2 MHz", fontsize=9)
+    axes.set_title(f"Transistor-level tone, extracted integrator1, tt: SNDR {sndr:.1f} dB in 2 MHz", fontsize=9)
     axes.set_ylim(-120, 5)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()

@@ -1,0 +1,306 @@
+Second-order delta-sigma modulator for SKY130
+=============================================
+
+The modulator converts the differential receive signal of an ultrasonic sensor channel into a single-bit stream
+at 100 MHz. It is a fully differential, second-order, switched-capacitor loop of the Boser-Wooley kind, with two
+delaying half-gain integrators sampled on the bottom plate. At an oversampling ratio of 25 its signal band is
+2 MHz. Each time you enable it, it wakes from power-down, trims its own input offset with a 6-bit current DAC and
+raises READY, all within 20 us, so the channel can be duty-cycled between bursts.
+
+The IP is two parts that you place together: the analog core ``sdm_core`` (``circuits/``, with the first
+integrator drawn in ``layout/integrator1.tcl``) and the controller ``sdm_ctrl`` (``rtl/sdm_ctrl.sv``), which you
+synthesise with the rest of your logic.
+
+.. code-block:: text
+
+    INP/INN -+-[in/cal sw]-> INTEGRATOR 1 --u1--> INTEGRATOR 2 --u2--> STRONGARM --> SR latch --> D --+
+             |   (Cs1 250f, Ci1 500f) ^ FOLDP/N  (Cs2 100f, Ci2 200f)  (decides as p1 rises)         |
+    VCM -----+                        |                                                             |
+    VREFP/N ----- feedback: bottom plates of Cs1 and Cs2 to VREFP or VREFN in p2d, chosen by D <----+
+    VREFP/N --> TRIM REFERENCE --> TRIM DAC (6 bit, into the OTA1 folding nodes) <-- TRIM[5:0] --+
+    CLK ------> CLOCK GENERATOR --> switch phases, CLKD ------------------------------+          |
+    EN -------> CONSTANT-GM BIAS (start-up, power-down)                                |          |
+                                                                                       v          |
+    EN, D ----------------------------------------------------------------> SDM_CTRL (on CLKD) ---+
+                                                              CAL, RST, TRIM, READY, BITSTREAM, SATURATED
+
+Pins
+----
+
+.. list-table:: ``sdm_core``
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - INP, INN
+     - in
+     - differential input, full scale +-0.6 V (VREFP - VREFN) about VCM
+   * - VCM
+     - in
+     - common mode, VDD/2
+   * - VREFP, VREFN
+     - in
+     - references, VCM + 0.3 V and VCM - 0.3 V
+   * - CLK
+     - in
+     - 100 MHz clock, p1 while high
+   * - EN
+     - in
+     - enable; low powers the core down
+   * - CAL
+     - in
+     - from the controller: shorts the input to VCM
+   * - RST
+     - in
+     - from the controller: holds both integrators at zero
+   * - TRIM5 to TRIM0
+     - in
+     - from the controller: trim code; a higher code lowers the ones-density
+   * - D
+     - out
+     - decision, valid from 1.5 ns after CLK rises until the next rising edge
+   * - CLKD
+     - out
+     - controller clock, rising in the middle of p2
+
+.. list-table:: ``sdm_ctrl``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - CLKD
+   * - en
+     - in
+     - 1
+     - EN; low resets every register at once
+   * - dout
+     - in
+     - 1
+     - D
+   * - cal, rst, trim
+     - out
+     - 1, 1, 6
+     - to CAL, RST and TRIM5 to TRIM0
+   * - ready
+     - out
+     - 1
+     - the bitstream is valid
+   * - bitstream
+     - out
+     - 1
+     - D retimed on CLKD, the converter's output
+   * - saturated
+     - out
+     - 1
+     - the offset lay beyond the trim range, and the code stopped at 0 or 63
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Condition
+   * - supply VDD
+     - 1.62 to 1.98 V
+   * - temperature
+     - -40 to 105 C
+   * - clock
+     - 100 MHz, 50% duty cycle, edges of 100 ps, through at most 100 ohm
+   * - references
+     - VREFP and VREFN at VCM +- 0.3 V and VCM at VDD/2, each through at most 20 ohm and decoupled with 100 pF
+   * - input
+     - +-0.6 V differential full scale, from a source of at most 100 ohm a side; keep a DC input within
+       +-0.3 V and a tone within -6 dBFS, where the first integrator stays in its +-0.45 V swing
+   * - EN
+     - low for at least 10 ns before each wake, so the bias start-up capacitor recharges
+
+The figures below were simulated with these source impedances and decouplings. The trim DAC's unit current comes
+from VREFP - VREFN across an on-chip resistor, so the trim step follows the reference difference.
+
+Wake and calibration
+--------------------
+
+When EN rises the bias core starts, and the bias currents and both OTA outputs settle within 1 us. The controller
+leaves reset two CLKD cycles later and holds RST and CAL for 128 cycles while the core wakes. It then runs six
+trials of a binary search on TRIM from the most significant bit, with the input shorted to VCM. Each trial lets the
+loop settle for 16 cycles on the trial code and then weighs 255 decisions with triangular (sinc2) weights. A
+positive sum keeps the trial bit. The kept and the rejected codes that bracket zero are compared by the size of
+their sums, and the smaller wins. CAL then opens, TRIM takes its final code two cycles later, and READY rises
+8 cycles after CAL. Take the bitstream from ``bitstream`` while ``ready`` is high.
+
+.. code-block:: text
+
+    cycle (CLKD)  0   2         130                                       1756 1758    1764
+    EN          __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    RST         ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________________________________________
+    CAL         ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________
+    TRIM        32 .............| 32 | 16/48 | ... six trials of 271 cycles |  ..  | final ...
+    READY       ____________________________________________________________________/‾‾‾‾‾
+                 sync  wake 128        16 settle + 255 weighed, six times     CAL   READY
+
+EN low resets the controller at once, whatever the clock does, and powers the core down to under 5 uA. Raising
+EN again starts a new wake and calibration.
+
+Results
+-------
+
+Every figure comes from one run of ``.ci/run`` on a clean clone of the commit that added the model and the
+controller (``signoff run`` of ``signoff/modulator.toml``, SIGNOFF OPEN with the two open rows below). The first
+integrator is simulated from its extracted layout and the other blocks from their schematics. The model measures
+its parameters on those netlists at the corner and sample it judges. The worst value over tt, ss_hot (1.62 V,
+105 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C) is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Limit
+     - Worst
+     - Corner
+     - From
+   * - SNDR in 2 MHz, -6 dBFS at 505 kHz, after trim
+     - at least 48 dB
+     - 49.12 dB
+     - ff_cold
+     - model (noise an estimate from .noise)
+   * - SNDR, stretch
+     - at least 52 dB
+     - 49.12 dB (missed, gates nothing)
+     - ff_cold
+     - model
+   * - enable to READY
+     - at most 20 us
+     - 17.65 us
+     - every corner
+     - model with the controller RTL
+   * - input offset after trim, 8 samples
+     - at most 1 mV
+     - 0.545 mV
+     - ss_cold, sample 5
+     - model with the controller RTL
+   * - input offset before trim, 8 samples
+     - reported
+     - 4.57 mV
+     -
+     - model
+   * - model against transistors, sinc2 density
+     - at most 1% FS
+     - 0.58% FS
+     - ff_cold, -0.3 V
+     - model and extracted integrator1
+   * - DC transfer, sinc2 density over 500 cycles
+     - at most 2% FS
+     - 0.67% FS
+     - ff_cold, +0.25 V
+     - extracted integrator1
+   * - SNDR of a 1024-cycle tone on transistors
+     - at least 45 dB
+     - 46.49 dB
+     - tt
+     - extracted integrator1
+   * - first integrator settling at 4 ns
+     - at most 1%
+     - 1.41% (missed)
+     - ss_cold
+     - extracted integrator1
+   * - OTA1 phase margin
+     - at least 60 deg
+     - 69.7 deg
+     - ff_cold
+     - extracted integrator1
+   * - OTA2 phase margin
+     - at least 60 deg
+     - 77.4 deg
+     - ff_cold
+     - schematic
+   * - trim range, smaller side
+     - at least 24 mV
+     - 28.4 mV
+     - ff_cold
+     - extracted integrator1
+   * - wake, bias and OTA outputs to 1%
+     - at most 1 us
+     - 0.84 us
+     - ss_cold
+     - extracted integrator1
+   * - power at 1.8 V, 27 C
+     - at most 9 mW
+     - 3.34 mW
+     - tt
+     - extracted integrator1
+   * - power-down current at 105 C
+     - at most 5 uA
+     - 0.27 uA
+     - ff_cold
+     - extracted integrator1
+   * - controller slack, slow and fast, 5% derate
+     - at least 0 ns
+     - 0.09 ns (hold)
+     - ff_n40C_1v95
+     - routed sky130hd controller
+
+Two rows are open. The first integrator's settling misses at ss_cold on the extracted layout (1.41% against 1%;
+0.25% on the schematic), so the drawn wiring costs the rest. One trim bit weight misses its project row in two
+of eight mismatch samples at ss_cold (0.82 LSB against 0.5 LSB), where the bias runs in weak inversion. Neither
+moves the model's SNDR or trimmed offset past its limit. ``README.md`` lists every row of the run.
+
+Curves
+------
+
+The curves are made by ``make datasheet``, which runs the model at every corner, sweeps the tone's amplitude at tt
+and at the corner with the lowest SNDR, and runs the transistor testbenches at tt. The plots are drawn by
+``sdm/datasheet_plots.py`` from those runs. The curves in this copy come from one ``make datasheet`` run of the same commit, and the
+spectrum is that of the corner with the lowest SNDR in that run.
+
+.. figure:: model_spectrum.png
+
+   Output spectrum of the model at the corner with the lowest SNDR, -6 dBFS at 505 kHz, 2^16 points, after trim.
+
+.. figure:: sndr_sweep.png
+
+   SNDR in 2 MHz against the tone's amplitude, from the model at tt and at the corner with the lowest SNDR.
+
+.. figure:: dc_transfer.png
+
+   Sinc2-weighted ones-density over 500 cycles at the three DC inputs at tt, on transistors (extracted
+   integrator1) and from the model.
+
+.. figure:: trim_transfer.png
+
+   Input-referred offset against the trim code at tt, from the model's parameter testbench on the bias, the
+   extracted integrator1, the trim reference and the DAC.
+
+.. figure:: int1_settling.png
+
+   First integrator's output for the worst step at tt, extracted integrator1 (``int1_settle``).
+
+.. figure:: ota1_loop.png
+
+   OTA1's differential loop gain and phase with its integration-phase feedback and load at tt, extracted
+   integrator1 (``ota1_loop``).
+
+.. figure:: integrator1_layout.png
+
+   Layout of the first integrator (``make layout-png``).
+
+Integration notes
+-----------------
+
+- Route CLKD to the controller's clock and D to its ``dout`` with short wires. The controller registers D once
+  (the bitstream) and weighs that register, so D needs only to meet one flop's setup at the next CLKD edge.
+- Drive CAL, RST and TRIM from the controller's registers. They change just after CLKD, in the middle of p2,
+  where the switch phases do not glitch.
+- The controller's flow constrains ``en`` as an asynchronous reset with no hold check.
+- ``saturated`` high after READY means that the input offset lies beyond the +-24 mV trim range, and the
+  converter then carries the rest as an offset.

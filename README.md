@@ -17,16 +17,26 @@ OTA's folding nodes trims the offset before the bitstream is flagged valid.
  EN ------> CONSTANT-GM BIAS (start-up, power-down) --> OTA1, OTA2, trim reference
 ```
 
+The user guide, with the pins, operating conditions, the wake and calibration sequence and the curves, is
+`doc/datasheet.rst`.
+
 ## Results
 
 The figures below come from one `signoff run` of each configuration, made by `.ci/run` on a clean clone (8 cores,
 SIGNOFF OPEN for `signoff/modulator.toml`, SIGNOFF PASS for `signoff/integrator1.toml`). integrator1 is simulated
 from its extracted layout (capacitance only, parallel fingers merged), and every other block from its schematic
-with junction areas and estimated wire loads. The model is not written yet, so no figure comes from it. The worst
-value over the four corners (tt, ss_hot, ss_cold, ff_cold) is given with its corner.
+with junction areas and estimated wire loads. The model's figures take their parameters from block testbenches
+on the same netlists at the same corner and sample. The worst value over the four corners (tt, ss_hot, ss_cold,
+ff_cold) is given with its corner.
 
 | Row | Limit | Worst (corner) | Netlist | Status |
 |---|---|---|---|---|
+| `sndr`: SNDR in 2 MHz, -6 dBFS at 505 kHz, 2^16 points, after trim | at least 48 dB | 49.12 dB (ff_cold), up to 50.03 dB; the ideal loop on the same record gives 49.62 dB | model (noise an estimate from .noise) | met |
+| `sndr_stretch` | at least 52 dB | 49.12 dB (ff_cold) | model | missed, gates nothing |
+| `enable_to_ready` | at most 20 us | 17.65 us (every corner) | model with the controller RTL | met |
+| `offset_trimmed`, 8 samples at every corner | at most 1 mV | 0.545 mV (ss_cold, sample 5) | model with the controller RTL | met |
+| `offset_untrimmed` (reported), 8 samples at every corner | | up to 4.57 mV; 1.70 mV at tt | model | reported |
+| `density_agreement`: model against transistors | at most 1% FS | 0.58% FS (ff_cold, -0.3 V) | model, extracted integrator1 | met |
 | `tone_typical`: SNDR in 2 MHz, -6 dBFS tone, 1024 cycles | at least 45 dB | 46.5 dB (tt); the ideal loop on the same record gives 49.6 dB | extracted integrator1 | met |
 | `power` at 1.8 V, 27 C | at most 9 mW | 3.34 mW (tt) | extracted integrator1 | met |
 | `powerdown_current` at 105 C, clock held low and high | at most 5 uA | 0.27 uA (ff_cold) | extracted integrator1 | met |
@@ -50,15 +60,24 @@ value over the four corners (tt, ss_hot, ss_cold, ff_cold) is given with its cor
 | clock generator gaps (project) | see `signoff/modulator.toml` | non-overlap 0.23 to 0.54 ns, gated gap 0.17 ns (ff_cold) | schematic | met |
 | `comparator_decision` (project), 1 mV input | at most 2 ns | 1.30 ns (ss_cold), no wrong decision | schematic | met |
 | `int1_phase_margin` (`signoff/integrator1.toml`), integrator1 alone | at least 60 deg | met at every corner, with zero DRC errors and an LVS match | extracted | met |
-| `sndr`, `enable_to_ready`, `offset_trimmed`, `density_agreement` | | not measured, the model is not built | | open |
-| logic and flow rows | | not measured, the controller is not built | | open |
+| `logic_bench`: failures of the self-checking testbench | 0 | 0 (16 cases) | controller RTL around the model | met |
+| `logic_reset`: outputs unknown after reset with the clock held | 0 | 0 | controller RTL | met |
+| flow, worst slack with a 5% derate | at least 0 ns | setup 0.83 ns and hold 0.27 ns at ss_100C_1v60, setup 4.97 ns and hold 0.09 ns at ff_n40C_1v95 | routed sky130hd controller | met |
+| `flow_route`: detailed router's violations | 0 | 0 | routed sky130hd controller | met |
 
 The ideal figure of a 1024-point record spreads about 6 dB with the tone's phase, so it is not the loop's SQNR
 (49.0 to 49.9 dB over 2^16 points). The gap between the transistor record and its ideal figure (3.1 dB, about
--49 dBc added) is the circuit's share. Its source has not been traced yet, and the tone has not been run at ss_cold.
+-49 dBc added) is larger than the model's at tt (49.97 dB against 49.62 dB on its own record), and its source
+has not been traced yet. The transistor tone has not been run at ss_cold.
 
-The planted circuit fault `tests/faults/trim_bits_swapped.patch` (trim bits 4 and 0 swapped in the core) is caught
-by `trim_bit_weights`, and the layout fault `tests/faults/ci_unit_unwired.patch` by integrator1's LVS.
+All four planted faults were caught in that run: `trim_bits_swapped` by `trim_bit_weights` (15.3 LSB),
+`ota1_bias_unit_missing` by `sndr` (34.6 dB at ss_cold), `bracket_keeps_larger` by `logic_bench` (9 failures) and
+`ci_unit_unwired` by integrator1's LVS.
+
+The whole wake and trim search was run once on transistors at tt with the controller RTL in ngspice
+(`make calibrate`, outside CI) with a -5 mV offset applied at the first integrator. It ended at code 26 with
+-0.06 mV left and READY 17.63 us after EN, and the model of the same case at code 26 with 0.02 mV left. The
+comparison is in `doc/design_notes.rst`.
 
 The crossings of the supply, temperature and passive ranges that the four corners miss were run once with
 `make crossings`, outside CI. Their table is in `doc/design_notes.rst`. Two rows miss there and stand in
@@ -80,6 +99,7 @@ CMI), and is included by the testbenches.
 | `clockgen` | cross-coupled NAND non-overlap generator, delayed and gated phases, CLKD from an RC delay |
 | `trimref` | amplifier forcing VREFP - VREFN across R_T (res_high_po), 1:8 PMOS mirror to the DAC |
 | `trimdac` | six binary-weighted self-cascoded sinks of I_u, each steered to OUTP or OUTN, and a matched source returning 31.5 I_u into each output |
+| `sdm_ctrl` (`rtl/sdm_ctrl.sv`) | the controller: reset synchronizer, wake count, six-trial search with sinc2-weighted sums, bracket, READY |
 
 | `sdm_core` port | Direction | Function |
 |---|---|---|
@@ -97,6 +117,14 @@ CMI), and is included by the testbenches.
 Raising the trim code by one lowers the input-referred offset by one step (about 1 mV). The DAC's differential
 current is (2c - 63) I_u, so it has no zero code and its centre lies between codes 31 and 32.
 
+The real-number model in `model/` (one SystemVerilog module a block) runs in Icarus with the controller RTL and
+carries the long records: the 2^16-point tone, the trim search under mismatch and the DC density beside the
+transistors. Its parameters are measured at the corner and sample being judged by `sdm/model_params.py`, on small
+netlists of the listed cells: each OTA's static transfer as loaded in the core, the first integrator's settling
+error at four step sizes, the trim DAC's input-referred offset at all 64 codes, the comparator's offset and
+hysteresis, the noise of both phases (an estimate from .noise) and the wake time. Figures from the model are
+marked so.
+
 ## Sign-off
 
 The project needs the `signoff` command, which runs the testbenches at the corners of the specification and
@@ -109,6 +137,16 @@ polarity, step and bit weights, each OTA's gain over its swing and common-mode c
 gaps and the comparator's decision time, OTA1's output common mode with the trim DAC attached, the trim rows
 under fixed-seed mismatch (8 samples at tt and ss_cold) and the supply current of the operating point that the
 whole-modulator testbenches start from.
+
+The model testbenches are `model` (SNDR and enable to READY at every corner) and `model_offset` (the trimmed and
+untrimmed offset, 8 fixed-seed samples at every corner), and `dc` adds the model's density beside the transistors'.
+The controller has `logic_bench` (a self-checking testbench around the model), `logic_reset` (every output known
+after a reset with the clock held) and `flow` (`flow/run.py`, the PDK's stock OpenROAD flow for sky130hd with the
+worst slack at the slow and fast corners and the detailed router's violations). Four faults are planted, each a
+patch in `tests/faults/`: two in circuits (`trim_bits_swapped`, caught by `trim_bit_weights`, and
+`ota1_bias_unit_missing`, one of OTA1's two bias units left out, caught by the model's `sndr`), one in the layout
+(`ci_unit_unwired`, caught by integrator1's LVS) and one in the controller (`bracket_keeps_larger`, caught by
+`logic_bench`).
 
 integrator1 is drawn, so `signoff/integrator1.toml` (kind analog) holds it to zero DRC errors in KLayout's deck and
 Magic's rules, an LVS match and its own loop phase margin, and plants the layout fault
@@ -126,8 +164,9 @@ around it. OTA1 and the switches sit below, with the common-mode sense resistors
 
 ## Using it
 
-You need ngspice, Magic, the sky130A PDK under `$PDK_ROOT`, `signoff` (which also runs KLayout and Netgen), GNU
-make and Python 3 with numpy, scipy, pytest and matplotlib (`.ci/run` installs the Python packages).
+You need ngspice, Magic, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the
+sky130A PDK under `$PDK_ROOT`, `signoff` (which also runs KLayout and Netgen), GNU make and Python 3. `make check`
+and `make tone` install the Python packages of `requirements.txt` (numpy, scipy, pytest, matplotlib) first.
 
 | Command | What it does |
 |---|---|
@@ -136,42 +175,50 @@ make and Python 3 with numpy, scipy, pytest and matplotlib (`.ci/run` installs t
 | `make layout-png` | writes `doc/integrator1_layout.png` from the GDS |
 | `make crossings` | runs each block's shortest testbench at the three crossings of `sweeps/crossings.toml` (outside CI) |
 | `make tone` | runs the modulator on the -6 dBFS tone at tt and writes `doc/tone_spectrum.png` |
-| `make check` | runs the Python tests, prints `signoff/pending` and runs `signoff run` on every configuration |
+| `make check` | installs the Python packages, runs the Python tests, prints `signoff/pending` and runs `signoff run` on every configuration |
+| `make sweep` | runs the model at every corner, then SNDR against amplitude at tt and at the corner with the lowest SNDR (outside CI) |
+| `make datasheet` | `make sweep`, typical runs of `dc`, `int1_settle` and `ota1_loop`, then the datasheet's plots in `doc/` (outside CI) |
+| `make calibrate` | the whole wake and search on transistors at tt with the controller RTL through d_cosim, about 50 minutes (outside CI) |
 | `signoff sim signoff/modulator.toml BENCH --corner tt` | runs one testbench at one corner |
 
 The measurement code is in `sdm/`: the in-band SNDR (`spectrum.py`), the sinc2-weighted ones-density
-(`density.py`), the ideal loop (`loop.py`), waveform sampling and settling, and the post scripts of the
-testbenches. `tests/` holds its tests, with their inputs in `tests/cases/` and the planted faults in
+(`density.py`), the ideal loop (`loop.py`), waveform sampling and settling, the post scripts of the
+testbenches, the model's parameter testbenches (`model_params.py`) and its runner (`model.py`, `model_bench.py`),
+and `model_budget.py`, which reruns the model with one non-ideality at a time. `tests/` holds its tests, with their inputs in `tests/cases/` and the planted faults in
 `tests/faults/`.
 
 ## Simulation time
 
-The whole modulator holds about 340 MOSFETs and 42 MIM units in its schematic, and the extracted integrator1 adds 775 wiring
-capacitors. The whole-modulator testbenches start from an operating point with EN high and RST high, so only the
-wake testbench simulates the wake. Each prints the supply current of that operating point, and a bias core at zero
-current fails it. The CI run above took 14.9 minutes of wall time and 99 CPU-minutes on 8 cores. Each testbench
-run is one ngspice thread, so its CPU time is its wall time.
+The whole modulator holds about 340 MOSFETs and 42 MIM units in its schematic, and the extracted integrator1 adds
+775 wiring capacitors. The whole-modulator testbenches start from an operating point with EN high and RST high, so
+only the wake testbench simulates the wake. Each prints the supply current of that operating point, and a bias
+core at zero current fails it. The CI run above took 25.1 minutes of wall time on 8 cores, about 170 CPU-minutes,
+while two typical `dc` runs and the end of a `make calibrate` run shared the machine for its first minutes. Each
+ngspice run is one thread, so its CPU time is its wall time. The flow runs OpenROAD on two threads.
 
-| Testbench | Runs | CPU time, all runs | Longest run |
+| Testbench | Runs | Wall time, all runs | Longest run |
 |---|---|---|---|
-| `dc` | 12 | 60.1 min | 6.5 min (ff_cold, -0.3 V) |
-| `wake` | 4 | 11.4 min | 3.8 min (ff_cold) |
-| `tone` | 1 | 9.1 min | 9.1 min (tt) |
-| `trim_sign` | 1 | 5.4 min | 5.4 min (tt) |
-| `trim` (with 16 mismatch runs) | 20 | 4.8 min | 0.3 min |
-| `clock_gaps` | 4 | 4.3 min | 1.1 min |
-| `int1_settle` | 4 | 1.3 min | 0.3 min |
-| `powerdown` | 4 | 0.6 min | 0.1 min |
-| `comparator`, `ota1_loop`, `ota2_loop`, `trimref_loop` | 16 | 1.1 min | 0.1 min |
+| `dc` (transistors, then the model's parameters and density) | 12 | 91.3 min | 9.3 min (ff_cold, -0.3 V) |
+| `model_offset` (8 samples at each corner) | 32 | 16.5 min | 0.8 min |
+| `wake` | 4 | 14.4 min | 4.7 min (ff_cold) |
+| `tone` | 1 | 11.4 min | 11.4 min (tt) |
+| `model` | 4 | 7.0 min | 1.8 min (tt) |
+| `trim_sign` | 1 | 6.7 min | 6.7 min (tt) |
+| `trim` (with 16 mismatch runs) | 20 | 6.1 min | 0.4 min |
+| `flow` | 1 | 5.4 min | 5.4 min |
+| `clock_gaps` | 4 | 4.7 min | 1.3 min |
+| `int1_settle` | 4 | 2.0 min | 0.6 min |
+| `powerdown`, `ota1_loop`, `ota2_loop`, `comparator`, `trimref_loop` | 20 | 2.0 min | 0.2 min |
+| `logic_bench`, `logic_reset` | 2 | 0.1 min | 0.1 min |
+| planted faults of `signoff/modulator.toml` | 3 | 1.9 min wall | |
 | `signoff/integrator1.toml` (DRC, LVS, extraction, its row and fault) | | under 1 min | |
 
-The times per testbench are read from the run folders of that CI run. On 2 cores the 99 CPU-minutes would take
-about 50 minutes, an estimate that was not run.
+The times are read from the file times of that run's folders. On 2 cores the 170 CPU-minutes would take about
+85 minutes, an estimate that was not run.
 
-## Not built yet
+## Open items
 
-The real-number SystemVerilog model, the controller (`rtl/sdm_ctrl.sv`) with its bench and flow, and the model's
-circuit fault are not written yet. The rows that depend on them (SNDR at every corner, enable to ready, trimmed
-offset, model agreement, the logic and flow rows) stand in `signoff/pending`, with the two rows still missed after
-their recorded attempts (`int1_settling` at ss_cold on the extracted cell and `trim_bit_weights_mismatch` at
-ss_cold).
+Two rows of the specification are still missed after their recorded attempts and stand in `signoff/pending`:
+`int1_settling` on the extracted integrator1 at ss_cold (1.41%) and the project row `trim_bit_weights_mismatch` at
+ss_cold (0.82 LSB in sample 5). The crossings' two misses are listed there too. The stretch row `sndr_stretch`
+(52 dB) is missed by the loop itself, whose ideal figure on the same record is 49.6 dB, and gates nothing.
