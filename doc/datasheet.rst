@@ -255,6 +255,11 @@ Two rows are open. The first integrator's settling misses at ss_cold on the extr
 of eight mismatch samples at ss_cold (0.82 LSB against 0.5 LSB), where the bias runs in weak inversion. Neither
 moves the model's SNDR or trimmed offset past its limit. ``README.md`` lists every row of the run.
 
+The amplitude sweep of the ``make datasheet`` run gives, at tt, 49.7 dB at -6 dBFS, 45.0 dB at -12 dBFS and
+about 0 dB near -58 dBFS, so the dynamic range in 2 MHz is about 56 dB. At 0 dBFS the loop overloads (30.7 dB),
+as a second-order single-bit loop does above about -3 dBFS. The corner with the lowest SNDR in that run
+(ff_cold) gives the same curve within 1 dB.
+
 Curves
 ------
 

@@ -264,7 +264,14 @@ Trim bit weights under mismatch at ss_cold
    Samples 5 and 8 of 8 give 0.82 and 0.65 LSB with steps of 1.4 and 1.3 mV. The trim reference current stays
    within 1% over the samples, but the bias core runs in weak inversion at ss_cold, so its output per unit ranges
    from 4.5 to 8.7 uA and OTA1's tail from 185 to 332 uA. A bias core less sensitive to mismatch there is the
-   next step. The row stands in ``signoff/pending``.
+   next step. The row stands in ``signoff/pending`` after two recorded attempts (1.8 LSB, then 0.74 LSB once the
+   integrator switches were fixed, 0.82 LSB after the first integrator's rework).
+
+   In weak inversion the core's current moves by dVth / (n Vt ln K), about 15% for each sigma of the 4/0.25 um
+   pair's threshold difference, which matches the spread. Raising K to 8 and doubling the core's area would
+   bring that to about 7%, but K = 8 raises the current by 1.5 to 1.7 times, so R_B must grow about 1.5 times,
+   and the trim step follows R_B/R_T, so R_T must grow with it. That third attempt touches every bias current and
+   the trim step at every corner and has not been made yet.
 
 Extracted runs twice as slow
    Magic extracts each finger as a device, 650 MOSFETs where the schematic of integrator1 has 70, and a 6 us

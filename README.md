@@ -194,7 +194,9 @@ The whole modulator holds about 340 MOSFETs and 42 MIM units in its schematic, a
 only the wake testbench simulates the wake. Each prints the supply current of that operating point, and a bias
 core at zero current fails it. The CI run above took 25.1 minutes of wall time on 8 cores, about 170 CPU-minutes,
 while two typical `dc` runs and the end of a `make calibrate` run shared the machine for its first minutes. Each
-ngspice run is one thread, so its CPU time is its wall time. The flow runs OpenROAD on two threads.
+ngspice run is one thread, so its CPU time is its wall time. The flow runs OpenROAD on two threads. A second
+`.ci/run` on a clean clone of the next commit (datasheet and plot scripts), with the machine otherwise idle, took
+21.6 minutes and printed the same figures.
 
 | Testbench | Runs | Wall time, all runs | Longest run |
 |---|---|---|---|
