@@ -7,11 +7,11 @@ XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the PMOS width
 
 * Core
-XMN1 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA/um, the type, length and density of the OTA1 input pair
-XMN2a VP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four units of MN1, K = 4
-XMN2b VP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four units of MN1, K = 4
-XMN2c VP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four units of MN1, K = 4
-XMN2d VP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four units of MN1, K = 4
+XMN1 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair's type; 4x the area of 4/0.25 at equal W/L halves the mismatch spread at ss_cold
+XMN2a VP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of four units of MN1, K = 4
+XMN2b VP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of four units of MN1, K = 4
+XMN2c VP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of four units of MN1, K = 4
+XMN2d VP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of four units of MN1, K = 4
 XMP1 VN VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L = 1 for mirror accuracy
 XMP2 VP VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to MP1
 XRB RS VSS VSS sky130_fd_pr__res_high_po_0p35 l=4.4 $ R_B, about 4.3 kohm for 10 uA at tt
