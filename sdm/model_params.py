@@ -830,9 +830,6 @@ rservon servon xint1.sumb 1g noisy=0
 bsampled sampled 0 v = v(xint1.topa) - v(xint1.bota) - v(xint1.topb) + v(xint1.botb)
 bheld held 0 v = v(u1p) - v(xint1.suma) - v(u1n) + v(xint1.sumb)
 
-* start the bias core from its working levels
-.nodeset v(xbias.vn)=0.62 v(xbias.vp)=0.5 v(ib1)=0.7 v(ib2)=0.7 v(ibr)=0.75
-
 .control
 set num_threads=1
 noise v(sampled) vinp dec 20 {NOISE_BAND[0]} {NOISE_BAND[1]}
