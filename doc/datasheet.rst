@@ -155,11 +155,12 @@ EN again starts a new wake and calibration.
 Results
 -------
 
-Every figure comes from one run of ``.ci/run`` on a clean clone of the commit that added the model and the
-controller (``signoff run`` of ``signoff/modulator.toml``, SIGNOFF OPEN with the two open rows below). The first
-integrator is simulated from its extracted layout and the other blocks from their schematics. The model measures
-its parameters on those netlists at the corner and sample it judges. The worst value over tt, ss_hot (1.62 V,
-105 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C) is given.
+Every figure comes from a run of ``.ci/run`` on a clean clone (``signoff run`` of ``signoff/modulator.toml``):
+the transistor rows from the run after the bias core's devices were enlarged, in which every row passed, and the
+model and controller rows from the final run recorded in ``README.md``. The first integrator is simulated from
+its extracted layout and the other blocks from their schematics. The model measures its parameters on those
+netlists at the corner and sample it judges. The worst value over tt, ss_hot (1.62 V, 105 C), ss_cold (1.62 V,
+-40 C) and ff_cold (1.98 V, -40 C) is given.
 
 .. list-table::
    :header-rows: 1
@@ -171,13 +172,13 @@ its parameters on those netlists at the corner and sample it judges. The worst v
      - From
    * - SNDR in 2 MHz, -6 dBFS at 505 kHz, after trim
      - at least 48 dB
-     - 49.12 dB
-     - ff_cold
+     - 49.38 dB
+     - tt
      - model (noise an estimate from .noise)
    * - SNDR, stretch
      - at least 52 dB
-     - 49.12 dB (missed, gates nothing)
-     - ff_cold
+     - 49.38 dB (missed, gates nothing)
+     - tt
      - model
    * - enable to READY
      - at most 20 us
@@ -186,12 +187,12 @@ its parameters on those netlists at the corner and sample it judges. The worst v
      - model with the controller RTL
    * - input offset after trim, 8 samples
      - at most 1 mV
-     - 0.545 mV
-     - ss_cold, sample 5
+     - 0.41 mV
+     - ff_cold, sample 6
      - model with the controller RTL
    * - input offset before trim, 8 samples
      - reported
-     - 4.57 mV
+     - 4.50 mV
      -
      - model
    * - model against transistors, sinc2 density
@@ -206,12 +207,12 @@ its parameters on those netlists at the corner and sample it judges. The worst v
      - extracted integrator1
    * - SNDR of a 1024-cycle tone on transistors
      - at least 45 dB
-     - 46.49 dB
+     - 52.31 dB
      - tt
      - extracted integrator1
    * - first integrator settling at 4 ns
      - at most 1%
-     - 1.41% (missed)
+     - 0.94%
      - ss_cold
      - extracted integrator1
    * - OTA1 phase margin
@@ -226,17 +227,17 @@ its parameters on those netlists at the corner and sample it judges. The worst v
      - schematic
    * - trim range, smaller side
      - at least 24 mV
-     - 28.4 mV
+     - 28.2 mV
      - ff_cold
      - extracted integrator1
    * - wake, bias and OTA outputs to 1%
      - at most 1 us
-     - 0.84 us
+     - 0.93 us
      - ss_cold
      - extracted integrator1
    * - power at 1.8 V, 27 C
      - at most 9 mW
-     - 3.34 mW
+     - 3.37 mW
      - tt
      - extracted integrator1
    * - power-down current at 105 C
@@ -250,11 +251,6 @@ its parameters on those netlists at the corner and sample it judges. The worst v
      - ff_n40C_1v95
      - routed sky130hd controller
 
-Two rows are open. The first integrator's settling misses at ss_cold on the extracted layout (1.41% against 1%;
-0.25% on the schematic), so the drawn wiring costs the rest. One trim bit weight misses its project row in two
-of eight mismatch samples at ss_cold (0.82 LSB against 0.5 LSB), where the bias runs in weak inversion. Neither
-moves the model's SNDR or trimmed offset past its limit. ``README.md`` lists every row of the run.
-
 The amplitude sweep of the ``make datasheet`` run gives, at tt, 49.7 dB at -6 dBFS, 45.0 dB at -12 dBFS and
 about 0 dB near -58 dBFS, so the dynamic range in 2 MHz is about 56 dB. At 0 dBFS the loop overloads (30.7 dB),
 as a second-order single-bit loop does above about -3 dBFS. The corner with the lowest SNDR in that run
@@ -265,8 +261,8 @@ Curves
 
 The curves are made by ``make datasheet``, which runs the model at every corner, sweeps the tone's amplitude at tt
 and at the corner with the lowest SNDR, and runs the transistor testbenches at tt. The plots are drawn by
-``sdm/datasheet_plots.py`` from those runs. The curves in this copy come from one ``make datasheet`` run of the same commit, and the
-spectrum is that of the corner with the lowest SNDR in that run.
+``sdm/datasheet_plots.py`` from those runs. The curves in this copy come from one ``make datasheet`` run made before the bias core's
+devices were enlarged, and the spectrum is that of the corner with the lowest SNDR in that run.
 
 .. figure:: model_spectrum.png
 

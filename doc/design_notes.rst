@@ -219,15 +219,21 @@ decks of the same cell at its operating points.
      - 0.87%
      - 1.41%
      - 0.20%
+   * - settling error at 4 ns, extracted, enlarged bias core (CI)
+     - 1% row
+     - 
+     - 
+     - 0.94%
+     - 0.20% lowest
 
 The linear range misses its budget at three corners. A narrower pair widens it but costs settling and gain (at
 ss_cold a 10 um pair gave 1.32% settling, and an 8 um pair with a 20 x tail 1.14% and 48.6 dB), so settling and
 gain were kept. The folding pole meets 2.5 times the crossover only at its -3 dB point. The drawn wiring cuts the
 loop crossover from about 300 MHz on the schematic to 204 MHz at ss_cold, mostly through the folding nodes (about
 80 fF each to VDD and 50 fF to the output across the cascode), the summing nodes (about 45 fF each) and the
-feedback plates, so ``int1_settling`` still misses at ss_cold on the extracted cell (1.41%) and stands in
-``signoff/pending`` after five recorded attempts. Shorter wiring on the folding and summing nodes, or more OTA1
-current at ss_cold, where the constant-gm bias gives a third less, are the next steps.
+feedback plates, so ``int1_settling`` still missed at ss_cold on the extracted cell (1.41%) after five recorded
+attempts. The bias core's larger devices (below) give OTA1 more current at ss_cold, and the row is met there now
+with 0.94%.
 
 Summing nodes off zero in reset with the clock running
    A 4 um reset switch left a third of each cycle's charge. It is 16 um now.
@@ -261,17 +267,19 @@ Trim testbench operating point
    moving (within 2 uV over the last 100 ns of its slot).
 
 Trim bit weights under mismatch at ss_cold
-   Samples 5 and 8 of 8 give 0.82 and 0.65 LSB with steps of 1.4 and 1.3 mV. The trim reference current stays
-   within 1% over the samples, but the bias core runs in weak inversion at ss_cold, so its output per unit ranges
-   from 4.5 to 8.7 uA and OTA1's tail from 185 to 332 uA. A bias core less sensitive to mismatch there is the
-   next step. The row stands in ``signoff/pending`` after two recorded attempts (1.8 LSB, then 0.74 LSB once the
-   integrator switches were fixed, 0.82 LSB after the first integrator's rework).
+   Samples 5 and 8 of 8 gave 0.82 and 0.65 LSB with steps of 1.4 and 1.3 mV. The trim reference current stays
+   within 1% over the samples, but the bias core runs in weak inversion at ss_cold, so its output per unit ranged
+   from 4.5 to 8.7 uA and OTA1's tail from 185 to 332 uA. Two attempts had been recorded (1.8 LSB, then 0.74 LSB
+   once the integrator switches were fixed, 0.82 LSB after the first integrator's rework).
 
    In weak inversion the core's current moves by dVth / (n Vt ln K), about 15% for each sigma of the 4/0.25 um
-   pair's threshold difference, which matches the spread. Raising K to 8 and doubling the core's area would
-   bring that to about 7%, but K = 8 raises the current by 1.5 to 1.7 times, so R_B must grow about 1.5 times,
-   and the trim step follows R_B/R_T, so R_T must grow with it. That third attempt touches every bias current and
-   the trim step at every corner and has not been made yet.
+   pair's threshold difference, which matches the spread. The third attempt keeps K = 4 and R_B and makes every
+   core device 8/0.5 um, four times the area at the same W/L, so the threshold difference and the current spread
+   halve while the nominal currents stay close. The trim testbench at ss_cold then gives 0.49 LSB at worst
+   (sample 5) and the row is met (``signoff sim signoff/modulator.toml trim --corner ss_cold --samples 8``,
+   extracted integrator1). The longer devices also raise the core's current at ss_cold (OTA1's IBIAS from 13.4
+   to 14.4 uA), which brings ``int1_settling`` there from 1.41% to 0.94%, and the wake at ss_cold grows from
+   0.84 to 0.93 us.
 
 Extracted runs twice as slow
    Magic extracts each finger as a device, 650 MOSFETs where the schematic of integrator1 has 70, and a 6 us
@@ -330,7 +338,7 @@ Each block's shortest testbench was run once at the crossings that the four sign
 netlist as in the modulator configuration). ss_cold_rclow is ss, 1.62 V, -40 C with resistors and capacitors low,
 ff_hot_lowv is ff, 1.62 V, 105 C with typical passives, and ff_cold_rchigh is ff, 1.98 V, -40 C with resistors and
 capacitors high. Every result of that run is listed, failures too, and the rows that miss stand in
-``signoff/pending``.
+``signoff/pending``. The run was made before the bias core's devices were enlarged and has not been repeated.
 
 .. list-table::
    :header-rows: 1
@@ -638,7 +646,7 @@ Unconstrained EN
 Calibration on transistors
 --------------------------
 
-``make calibrate`` runs the whole modulator at tt (``sweeps/calibrate.toml``, integrator1 extracted) with the
+``make calibrate`` (run once, before the bias core's devices were enlarged) runs the whole modulator at tt (``sweeps/calibrate.toml``, integrator1 extracted) with the
 controller RTL in ngspice through d_cosim, from power-down through the wake and the search, with a fixed input
 offset applied as 125 nA into one summing node of integrator 1 (the charge of a 5 mV differential input each
 cycle).
