@@ -7,9 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
+from sdm import density
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_FILES = ["sdm_parameters.sv", "integrator.sv", "comparator.sv", "trimdac.sv", "input_noise.sv", "sdm_model.sv"]
-FULL_SCALE_V = 0.6
+FULL_SCALE_V = density.FULL_SCALE_V
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 
 # keys the model reads, with their value counts (None: a table of two or more)
