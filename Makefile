@@ -4,7 +4,7 @@ PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check packages test signoff layout extract layout-png tone crossings calibrate sweep datasheet clean
+.PHONY: check packages test signoff layout extract layout-png tone long-tone crossings calibrate sweep datasheet clean
 
 check: packages test signoff
 
@@ -45,6 +45,12 @@ tone: packages extract
 	rm -rf build/tone
 	signoff sim signoff/modulator.toml tone --corner tt --out build/tone
 	$(PYTHON) -m sdm.plot_tone build/tone doc/tone_spectrum.png
+
+# Transistor tone on an 8192-cycle record at tt and ss_cold, about 90 CPU-minutes a corner
+long-tone: packages extract
+	rm -rf build/long_tone
+	mkdir -p build
+	signoff sim sweeps/long_tone.toml long_tone -j 2 --out build/long_tone 2>&1 | tee build/long_tone.log
 
 # Each block's shortest testbench at the crossings the four corners miss; failures are recorded, not fatal
 crossings: extract

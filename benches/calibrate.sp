@@ -30,18 +30,18 @@ rinn inn vcm 100
 vofs ofs_s 0 {vcm+0.3+1.25}
 rofs ofs_s xdut.xint1.suma 10meg
 
-xdut vdd 0 inp inn vcm vrefp vrefn clk en cal rst trim5 trim4 trim3 trim2 trim1 trim0 d clkd sdm_core
+xdut vdd 0 inp inn vcm vrefp vrefn clk en cal rst trim5 trim4 trim3 trim2 trim1 trim0 d clkd bg sdm_core
 
 * Controller RTL, its outputs through the bench's 1 kohm source impedance.
 * d_cosim cannot step Icarus back when ngspice rejects a time step, so an analog clock
 * through a bridge had its edges counted again (READY after 1285 CLKD cycles, not 1764).
 * The controller therefore takes an XSPICE clock at the instant CLKD rises, 7.5 ns into
-* each period, and reads D and EN through bridges.
-abridgein [en d] [en_l d_l] tologic
+* each period, and reads EN, bias good and D through bridges.
+abridgein [en bg d] [en_l bg_l d_l] tologic
 aclock 0 clkd_l controllerclock
 .model controllerclock d_osc cntl_array=[-1 1] freq_array=[100meg 100meg] init_phase=90
 .model tologic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=50p fall_delay=50p
-actrl [clkd_l en_l d_l] [cal_l rst_l t5_l t4_l t3_l t2_l t1_l t0_l ready_l bits_l sat_l] controller
+actrl [clkd_l en_l bg_l d_l] [cal_l rst_l t5_l t4_l t3_l t2_l t1_l t0_l ready_l bits_l sat_l] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/calibrate/sdm_ctrl.vvp"]
 abridgeout [cal_l rst_l t5_l t4_l t3_l t2_l t1_l t0_l ready_l bits_l sat_l]
 + [cal_s rst_s t5_s t4_s t3_s t2_s t1_s t0_s ready bits sat] toanalog

@@ -16,4 +16,4 @@ ccm vcm 0 100p
 vcal cal_s 0 {cal*vdd}
 rcal cal_s cal 1k
 
-xdut vdd 0 inp inn vcm vrefp vrefn clk en cal rst trim5 trim4 trim3 trim2 trim1 trim0 d clkd sdm_core
+xdut vdd 0 inp inn vcm vrefp vrefn clk en cal rst trim5 trim4 trim3 trim2 trim1 trim0 d clkd bg sdm_core

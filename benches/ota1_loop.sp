@@ -45,7 +45,7 @@ vt0 t0_s 0 {vdd*(code-2*floor(code/2))}
 rt0 t0_s trim0 1k
 
 * bias block, trim reference and trim DAC on the folding nodes
-xbias vdd 0 en ib1 ib2 ibr bias
+xbias vdd 0 en ib1 ib2 ibr bg bias
 xdiode2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtrimref vdd 0 en vrefp vrefn ibr iref trimref
 xtrimdac vdd 0 en iref trim5 trim4 trim3 trim2 trim1 trim0 foldp foldn trimdac
@@ -76,10 +76,14 @@ xcwp outp 0 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
 xcwn outn 0 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
 
 * OTA1 alone for the static transfer, on its own bias, trim reference and DAC at code 32
-xbiasd vdd 0 en ibd ibd2 ibdr bias
+* Its servo is a DC loop of very high gain that no operating-point method converges, so this
+* copy is powered down at the operating point and enabled 100 ns into the transient.
+ven_d en_d_s 0 pwl(0 0 0.1u 0 0.11u {vdd})
+ren_d en_d_s en_d 1k
+xbiasd vdd 0 en_d ibd ibd2 ibdr bgd bias
 xdioded2 ibd2 ibd2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xtrimrefd vdd 0 en vrefp vrefn ibdr irefd trimref
-xtrimdacd vdd 0 en irefd high low low low low low dfoldp dfoldn trimdac
+xtrimrefd vdd 0 en_d vrefp vrefn ibdr irefd trimref
+xtrimdacd vdd 0 en_d irefd high low low low low low dfoldp dfoldn trimdac
 
 * A slow servo sets the input so that the output difference follows vtarget. It closes
 * the loop at about 80 MHz, and the target ramps over 10 us, so each point is static.
@@ -96,7 +100,7 @@ einp dinp_s vrefp vid 0 0.5m
 einn dinn_s vrefp vid 0 -0.5m
 rdinp dinp_s dinp 100
 rdinn dinn_s dinn 100
-xdut vdd 0 en dinp dinn doutp doutn dfoldp dfoldn dcm dcm vcm ibd ota1
+xdut vdd 0 en_d dinp dinn doutp doutn dfoldp dfoldn dcm dcm vcm ibd ota1
 
 .control
 set num_threads=1

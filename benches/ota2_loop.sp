@@ -30,7 +30,7 @@ rinp inp vcm 100
 rinn inn vcm 100
 
 * bias block, unused outputs into diode loads
-xbias vdd 0 en ib1 ib2 ibr bias
+xbias vdd 0 en ib1 ib2 ibr bg bias
 xdiode1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xdioder ibr ibr 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -44,10 +44,13 @@ iproben 0 outn dc 0 ac 0
 vprobec cmi cmo dc 0 ac 0
 iprobec 0 cmo dc 0 ac 0
 
-* The summing nodes have no DC path in p2, so the operating point fails or lands
-* off VCM. A 1 Gohm across each Ci gives DC feedback and acts only below 1 kHz.
-rdcp fbp xint2.suma 1g
-rdcn fbn xint2.sumb 1g
+* The summing nodes have no DC path in p2. Each is servoed through 10 Mohm to VREFP plus its own
+* feedback plate's excursion from VCM, which holds the inputs where the top plates leave them and
+* acts only below 100 kHz. Through 1 Gohm, gmin and leakage held them near VCM at ss_cold.
+bservop servop 0 v = v(vrefp) + v(fbp) - v(vcm)
+bservon servon 0 v = v(vrefp) + v(fbn) - v(vcm)
+rservop servop xint2.suma 10meg
+rservon servon xint2.sumb 10meg
 
 * next stage: the comparator in reset (its clock p1 is low in p2) and 20 fF of wire
 xcomp vdd 0 outp outn low dq dqb comparator
@@ -55,22 +58,27 @@ xcwp outp 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 xcwn outn 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 
 * second OTA on its own bias for the static transfer, CMFB loop closed
-xbiasd vdd 0 en ibd1 ibd ibdr bias
+xbiasd vdd 0 en ibd1 ibd ibdr bgd bias
 xdioded1 ibd1 ibd1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xdioded3 ibdr ibdr 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * A slow servo sets the input so that the output difference follows vtarget. It closes
 * the loop at about 80 MHz, and the target ramps over 10 us, so each point is static.
-* Only the ramps are judged, from 2 us after each turn of the target.
+* The inputs sit at VREFP, as they do in the core. Only the ramps are judged, from 2 us
+* after each turn of the target.
 vtarget target 0 pwl(0 0 0.5u 0 10.5u 0.9 30.5u -0.9)
 eodiff odiff 0 doutp doutn 1
 eservo servo 0 target odiff 1
 rservo servo vid 1k
 cservo vid 0 1n
-einp dinp_s vcm vid 0 0.5
-einn dinn_s vcm vid 0 -0.5
+einp dinp_s vrefp vid 0 0.5
+einn dinn_s vrefp vid 0 -0.5
 rdinp dinp_s dinp 100
 rdinn dinn_s dinn 100
 xdut vdd 0 en dinp dinn doutp doutn dfoldp dfoldn dcm dcm vcm ibd ota
+
+* At -40 C the off switches leave nodes that only leakage defines, and the operating point
+* converges without the transient fallback only with a gmin of 1e-10 (10 Gohm at each junction).
+.option gmin=1e-10
 
 .control
 set num_threads=1

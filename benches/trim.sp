@@ -6,9 +6,10 @@
 .param twake=3u
 .param tcode=0.3u
 
-* The offsets come from a transient that holds each code until it has settled. An operating
-* point of the whole core needs gmin stepping at every corner, and at ss_cold and ff_cold some
-* codes fell back to ngspice's transient operating point, which leaves the servos unsettled.
+* The transient starts from zero volts (uic) with EN low, so the core wakes as at power-up and
+* settles before the first code. A DC operating point of the whole core failed gmin and source
+* stepping in some mismatch samples and fell back to ngspice's transient one. The comparator's
+* output latch starts in a set state, since it holds either state with the clock held low.
 
 * enable after 20 ns of power-down, reset released at half the wake
 ven en_s 0 pwl(0 0 20n 0 20.1n {vdd})
@@ -65,7 +66,8 @@ vtcode tcode_n 0 {tcode}
 
 .save v(xdut.u1p) v(xdut.u1n) v(twake_n) v(tcode_n)
 .option klu
-.tran 1n {twake+8*tcode}
+.ic v(xdut.xcomp.q)=0 v(xdut.xcomp.qb)={vdd}
+.tran 1n {twake+8*tcode} uic
 
 .control
 set num_threads=1

@@ -30,7 +30,7 @@ rinp inp vcm 100
 rinn inn vcm 100
 
 * core as wired in sdm_core, with ammeters in the bias lines
-xbias vdd 0 en ib1 ib2 ibr bias
+xbias vdd 0 en ib1 ib2 ibr bg bias
 vib1 ib1 ib1m 0
 vib2 ib2 ib2m 0
 vibr ibr ibrm 0

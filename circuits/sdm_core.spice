@@ -1,8 +1,8 @@
 * Modulator core
-.subckt sdm_core VDD VSS INP INN VCM VREFP VREFN CLK EN CAL RST TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 D CLKD
+.subckt sdm_core VDD VSS INP INN VCM VREFP VREFN CLK EN CAL RST TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 D CLKD BG
 
 * bias and trim
-xbias VDD VSS EN IBOTA1 IBOTA2 IBREF bias
+xbias VDD VSS EN IBOTA1 IBOTA2 IBREF BG bias
 xtrimref VDD VSS EN VREFP VREFN IBREF IREF trimref
 xtrimdac VDD VSS EN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FOLDP FOLDN trimdac
 

@@ -27,12 +27,12 @@ xout RETG MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.5
 .subckt trimdac_return_mirror VDD VSS EN IREF RETG RETX OUTP OUTN
 xsink MRET IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=10 ad=0.232 as=0.232 pd=2.18 ps=2.18 mult=63 m=63 $ 63 units, the sum of the bits
 xcascode RETX IREF MRET VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=63 m=63 $ same self-cascode as the bits
-xrefa RETX RETG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ unit: shortest lvt for headroom, shared drain; with the amplifier 7.3 fF on a folding node
-xrefb RETX RETG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ second unit of the reference
-xoutp OUTP RETG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ one unit
-xoutn OUTN RETG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ one unit
+xrefa RETX RETG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ unit: shortest lvt for headroom, shared drain; 20 rather than 12 um keeps it further from triode at 58 uA, for 0.3 dB more OTA1 gain at ss_hot
+xrefb RETX RETG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ second unit of the reference
+xoutp OUTP RETG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ one unit
+xoutn OUTN RETG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ one unit
 
-* Set the amplifier's dominant pole on RETG (0.5 pF beside 0.14 pF of gates). Tied to VDD,
+* Set the amplifier's dominant pole on RETG (0.5 pF beside 0.23 pF of gates). Tied to VDD,
 * the capacitor also holds VSG of the units through supply steps.
 xcc VDD RETG sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 

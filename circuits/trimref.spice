@@ -32,20 +32,20 @@ xload OUT mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=
 .ends trimref_amp
 
 * Pass device, R_T and the output mirror. I_RT = (VREFP - VREFN)/R_T flows from
-* SENSE through R_T into the VREFN pin, and IREF sources 8 I_RT.
+* SENSE through R_T into the VREFN pin, and IREF sources 10 I_RT.
 .subckt trimref_pass VDD VSS EN GATE SENSE VREFN IREF
 
 * hold the mirror gates at VDD in power-down, minimum size
 xoff GATE EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* set the dominant pole on GATE, 0.3 pF beside 1.1 pF of PMOS gates
+* set the dominant pole on GATE, 0.3 pF beside 1.3 pF of PMOS gates
 xcc VDD GATE sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * pass device, W = 6 so that VSG stays under 0.9 V at ss_cold and the
-* amplifier output keeps its pair saturated; L = 4 for the 1:8 ratio
+* amplifier output keeps its pair saturated; L = 4 for the 1:10 ratio
 xpass SENSE GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* copy 8 I_RT to IREF with eight units of the pass device
+* copy 10 I_RT to IREF with ten units of the pass device
 xout1 IREF GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xout2 IREF GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xout3 IREF GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -54,8 +54,10 @@ xout5 IREF GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=1
 xout6 IREF GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xout7 IREF GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xout8 IREF GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xout9 IREF GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xout10 IREF GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* R_T is 101 kohm at tt for I_RT = 5.9 uA, so I_u = 8 I_RT/32 = 1.48 uA in the DAC, a 0.98 mV step with OTA1.
+* R_T is 101 kohm at tt for I_RT = 5.9 uA, so I_u = 10 I_RT/32 = 1.85 uA in the DAC, a 0.99 mV step with OTA1.
 * Retrim I_u by its length (about 1 kohm per um). Keep the 0.35 um width of R_B.
 xrt SENSE VREFN VSS sky130_fd_pr__res_high_po_0p35 l=101
 

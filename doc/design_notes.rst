@@ -330,6 +330,122 @@ Layout script that failed without failing make
    Magic returned 0 after a Tcl error in the script, and make kept the old GDS. The layout target now deletes the
    GDS first and fails when none is written.
 
+Second integrator rework
+------------------------
+
+At ss_cold the second integrator left 15% of a 0.09 V step and 40% of a 0.48 V step at the end of p2. Its top
+plates sampled VCM, so OTA2's pair worked at VCM and its tail node sat at 0.17 V with the sinks at 0.13 V. OTA2
+now follows OTA1. The top plates sample VREFP through PMOS switches, the reference switches are PMOS to VREFP and
+NMOS to VREFN, and the reset ties the summing nodes to VREFP and shorts FBP to FBN. The ``ota`` cell is a scaled
+copy of ``ota1`` with an 18 x IBIAS tail, a 24/0.35 um pair, folding sources of 1.1 times the tail and no
+compensation capacitor. It draws 487 uA at tt (0.88 mW), about 270 uA more than before.
+
+The planned column scales the first integrator's budget by Cs2 = 100 fF and Ci2 = 200 fF (0.4 times
+Cs1 and Ci1). The charge per side scales by 0.4 and the worst bottom-plate step grows from 0.45 V to
+0.71 V a side, so the slew current is 100 uA x 0.4 x 0.71 / 0.45, about 60 uA. gm2 scales with the
+load and the series resistance with 1/Cs2, which keeps the first integrator's time constants, and so
+its crossover. The figures come from ``signoff sim signoff/modulator.toml BENCH --corner CORNER``
+runs of ``ota2_loop`` and ``int2_settle`` (integrator2 schematic, integrator1 extracted), and from scratch decks of the same netlists at
+their operating points (bias current, slew current, tail headroom, gm2, switch resistance, supply
+current).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Planned (ss_cold)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - OTA2 bias current (IBIAS)
+     -
+     - 10.3 uA
+     - 10.6 uA
+     - 7.6 uA
+     - 10.5 uA
+   * - slew current per side, half of 18 x IBIAS
+     - 60 uA min
+     - 92 uA
+     - 94 uA
+     - 66 uA
+     - 92 uA
+   * - tail VDS over its VDSAT, inputs at VREFP
+     - 1.5 min
+     - 5.6
+     - 3.7
+     - 5.9
+     - 8.2
+   * - gm2
+     - 0.6 mS min
+     - 1.52 mS
+     - 1.32 mS
+     - 1.34 mS
+     - 1.78 mS
+   * - series resistance in p2 per side, top-plate plus PMOS reference switch
+     - 3.5 kohm max
+     - 1.67 kohm
+     - 2.39 kohm
+     - 2.25 kohm
+     - 1.14 kohm
+   * - loop crossover with the integration load
+     - about 450 MHz
+     - 365 MHz
+     - 309 MHz
+     - 306 MHz
+     - 446 MHz
+   * - loop phase margin
+     - 65 deg design, 60 deg row
+     - 72.0 deg
+     - 76.5 deg
+     - 73.6 deg
+     - 68.2 deg
+   * - settling error 4 ns into p2, worst of six steps
+     - 1% design, 2% row
+     - 0.34%
+     - 0.62%
+     - 0.83%
+     - 0.27%
+   * - error of u2 when the comparator decides, real clock
+     - 2% row
+     - 1.23%
+     - 1.36%
+     - 1.45%
+     - 1.27%
+   * - OTA2 supply current
+     - 500 uA max at tt (0.9 mW)
+     - 487 uA
+     -
+     -
+     -
+
+The 0.71 V step is a differential step of u2, where the bottom plates move 0.71 V a side. ``int2_settle`` runs six
+steps (+0.71, -0.71, +0.62, +0.30, +0.09 and -0.09 V), each twice: once with a 15 ns p2 for the final value and
+the 4 ns point, and once on the real 10 ns clock, where u2 is read when the comparator's latch outputs have parted
+by 0.1 V. That is the onset of regeneration, and the decision cannot change after it.
+
+OTA2 loop bench on the transient fallback
+   At ss_cold ``ota2_loop`` converged only through the transient fallback, with the summing nodes at 0.78 V and
+   the tail at 0.12 V, because junction leakage and gmin outweighed the 1 Gohm servo. The summing nodes are now
+   held at VREFP plus the feedback plate's excursion from VCM through 10 Mohm, and the bench sets gmin to 1e-10.
+
+Compensation capacitor that slowed the second stage
+   With the 30 fF output capacitor of the old cell the error at ss_cold was 1.41%. Without it the loop keeps 68
+   degrees or more at every corner and the error is 0.63% on the first sizing.
+
+Error at the decision of 2.8 to 3.4% on the smallest steps
+   The top-plate switch's charge at the end of p2 splits differently through the PMOS and the NMOS reference
+   switch, so it depends on D, and the comparator's regeneration kicks u2 by up to 3 mV. The top-plate switches
+   were narrowed from 10 to 8 um, and u2 is read at the onset of regeneration. Read when the latch outputs have
+   parted by half the supply, the 0.09 V steps still give 2.7% at tt and 2.8% at ff_cold.
+
+Reset leaving 21 mV on u2 at ss_cold
+   The 2/4 um short between FBP and FBN was too weak with the clock running (138 mV peak). At 4/8 um it leaves
+   4.6 mV.
+
+Output common mode 21 mV off at ss_hot
+   The CMFB pair was in moderate inversion. A 40/0.3 um pair brings the error to 15 mV.
+
 Crossings
 ---------
 

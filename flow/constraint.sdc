@@ -8,7 +8,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # Drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {en dout}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {en bias_good dout}]
 set_load 0.02 [all_outputs]
 
 # Derates
@@ -27,10 +27,10 @@ set_input_delay {*}$outside -min 2.0 [get_ports dout]
 set_output_delay {*}$outside -max 2.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
-# Enable
-# EN is asynchronous and only clears the reset synchronizer, whose release is retimed by two
-# registers. It carries no clock, and its delay is bounded instead.
-set_input_delay 0.0 [get_ports en]
-set_max_delay 5.0 -ignore_clock_latency -from [get_ports en]
+# Enable and bias good
+# EN and the bias core's bias-good flag are asynchronous and only clear the reset synchronizer,
+# whose release is retimed by two registers. They carry no clock, and their delay is bounded instead.
+set_input_delay 0.0 [get_ports {en bias_good}]
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports {en bias_good}]
 # The clear has no hold relation to clk.
-set_false_path -hold -from [get_ports en]
+set_false_path -hold -from [get_ports {en bias_good}]

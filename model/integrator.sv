@@ -1,8 +1,7 @@
 // Switched-capacitor integrator
 `timescale 1ns / 1ps
 module integrator #(
-    parameter string STAGE = "1",
-    parameter bit SETTLING = 1
+    parameter string STAGE = "1"
 ) (
     input  logic clk,
     input  logic hold,
@@ -39,19 +38,17 @@ module integrator #(
             if (vout[index] <= vout[index-1])
                 $fatal(1, "ota%0s_vout must rise", STAGE);
 
-        settle_points = 0;
-        if (SETTLING) begin
-            load("settle_out_step_v");
-            settle_points = count;
-            for (int index = 0; index < count; index++) step[index] = values[index] / vref;
-            load("settle_error");
-            if (count != settle_points)
-                $fatal(1, "settle_error holds %0d points and settle_out_step_v %0d", count, settle_points);
-            for (int index = 0; index < count; index++) error[index] = values[index];
-            for (int index = 1; index < settle_points; index++)
-                if (step[index] <= step[index-1])
-                    $fatal(1, "settle_out_step_v must rise");
-        end
+        load({"settle", STAGE, "_out_step_v"});
+        settle_points = count;
+        for (int index = 0; index < count; index++) step[index] = values[index] / vref;
+        load({"settle", STAGE, "_error"});
+        if (count != settle_points)
+            $fatal(1, "settle%0s_error holds %0d points and settle%0s_out_step_v %0d", STAGE, count, STAGE,
+                   settle_points);
+        for (int index = 0; index < count; index++) error[index] = values[index];
+        for (int index = 1; index < settle_points; index++)
+            if (step[index] <= step[index-1])
+                $fatal(1, "settle%0s_out_step_v must rise", STAGE);
         u = 0.0;
     end
 

@@ -56,8 +56,8 @@ module sdm_model (
     trimdac dac (.code(code), .offset(trim_offset));
     input_noise kt (.clk(clk), .noise(noise));
 
-    integrator #(.STAGE("1"), .SETTLING(1)) first (.clk(clk), .hold(hold), .x(x), .y(dout), .u(u1));
-    integrator #(.STAGE("2"), .SETTLING(0)) second (.clk(clk), .hold(hold), .x(u1), .y(dout), .u(u2));
+    integrator #(.STAGE("1")) first (.clk(clk), .hold(hold), .x(x), .y(dout), .u(u1));
+    integrator #(.STAGE("2")) second (.clk(clk), .hold(hold), .x(u1), .y(dout), .u(u2));
     comparator decide (.clk(clk), .hold(held), .u(u2), .d(dout));
 
 endmodule

@@ -2,6 +2,7 @@
 module sdm_ctrl (
     input  logic       clk,
     input  logic       en,
+    input  logic       bias_good,
     input  logic       dout,
     output logic       cal,
     output logic       rst,
@@ -21,6 +22,7 @@ module sdm_ctrl (
     typedef enum logic [2:0] {WAKE, SETTLE, SUM, HOLD, RUN} state_t;
 
     logic [1:0] sync;
+    logic enabled;
     logic reset_n;
     state_t state;
     logic [7:0] count;
@@ -32,9 +34,11 @@ module sdm_ctrl (
     logic kept_present;
     logic rejected_present;
 
-    // EN low resets at once; the release waits two clock edges
-    always_ff @(posedge clk or negedge en)
-        if (!en) sync <= 2'b00;
+    // EN low or a dead bias core resets at once; the release waits two clock edges
+    assign enabled = en & bias_good;
+
+    always_ff @(posedge clk or negedge enabled)
+        if (!enabled) sync <= 2'b00;
         else sync <= {sync[0], 1'b1};
 
     assign reset_n = sync[1];
@@ -176,7 +180,17 @@ module sdm_ctrl (
                     end
                 end
 
-                default: ;
+                RUN: ;
+
+                // an unused state restarts the wake
+                default: begin
+                    state <= WAKE;
+                    count <= '0;
+                    cal <= 1'b1;
+                    rst <= 1'b1;
+                    trim <= CENTRE_CODE;
+                    ready <= 1'b0;
+                end
             endcase
         end
     end

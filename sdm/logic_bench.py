@@ -40,6 +40,7 @@ class Case:
     offset_v: float
     vin: float
     abort: int = 0
+    drop_bias: bool = False
 
 
 OFFSETS_MV = [-40, -31, -20.3, -7.6, -0.2, 0.4, 5.5, 18.9, 30.8, 40]
@@ -48,7 +49,8 @@ CASES = (
     [Case(f"offset {mv:+g} mV", mv * 1e-3, INPUTS_V[index % 3]) for index, mv in enumerate(OFFSETS_MV)]
     + [Case("best code 0", -31.2e-3, 0.02), Case("best code 1", -30.6e-3, 0.25),
        Case("best code 2", -29.8e-3, -0.3), Case("best code 62", 30.3e-3, -0.3), Case("best code 63", 31.2e-3, 0.02),
-       Case("EN dropped at cycle 700", 12.7e-3, 0.25, abort=700)]
+       Case("EN dropped at cycle 700", 12.7e-3, 0.25, abort=700),
+       Case("bias good dropped at cycle 1200", -9.4e-3, -0.3, abort=1200, drop_bias=True)]
 )
 
 
@@ -150,6 +152,8 @@ def run_case(folder, image, case, params, index=0):
                f"+bits={BITS}"]
     if case.abort:
         command.append(f"+abort={case.abort}")
+    if case.drop_bias:
+        command.append("+drop_bias")
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     log = folder / f"{tag}.log"
     log.write_text(done.stdout + done.stderr)

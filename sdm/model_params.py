@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sdm import settling, waveform
+from sdm import density, settling, waveform
 
 PARTS = ("transfer", "settle", "trim", "comparator", "noise", "wake")
 FAILED = re.compile(r"(?im)^\s*error\b|simulation\(s\) aborted|timestep too small")
@@ -41,8 +41,12 @@ TRANSFER_LOOKBACK = 20e-9
 TRANSFER_DRIFT_V = 2e-6
 TRANSFER_LEAST_SPAN_V = 0.3
 TRANSFER_LEAST_GAIN = 20
-SETTLE_STEPS_V = (0.15, 0.3, 0.6, 0.9)
+# Differential input and decision of each long integration phase. The first four give the first
+# integrator steps of 0.15, 0.3, 0.6 and 0.9 V at its input, and the rest walk the first
+# integrator's output so the second one takes steps of about 0.1 to 0.6 V, both ways.
+SETTLE_STEPS = ((-0.45, 0), (0.3, 1), (0.0, 0), (-0.3, 1), (0.25, 1), (0.4, 0), (0.5, 1), (0.5, 0), (-0.4, 0))
 SETTLE_LONG_P2 = 20e-9
+SETTLE_MERGE_V = 0.01
 TRIM_WAKE = 1.5e-6
 TRIM_SLOT = 100e-9
 TRIM_LOOKBACK = 20e-9
@@ -349,7 +353,7 @@ def transfer_deck(kit):
 
 {wake_fixture(TRANSFER_WAKE)}
 * bias with ammeters, trim reference and trim DAC at code 32 on the folding nodes
-xbias vdd 0 en ib1 ib2 ibr bias
+xbias vdd 0 en ib1 ib2 ibr bg bias
 vib1 ib1 ib1m 0
 vib2 ib2 ib2m 0
 xtrimref vdd 0 en vrefp vrefn ibr iref trimref
@@ -369,8 +373,8 @@ bsum1b sum1b_s 0 v = v(vrefp) + v(u1n) - v(vcm) + v(target)/2
 bsum1a sum1a_s 0 v = v(vrefp) + v(u1p) - v(vcm) - v(target)/2
 rsum1b sum1b_s xint1.sumb 10k
 rsum1a sum1a_s xint1.suma 10k
-bsum2b sum2b_s 0 v = v(u2n) + v(target)/2
-bsum2a sum2a_s 0 v = v(u2p) - v(target)/2
+bsum2b sum2b_s 0 v = v(vrefp) + v(u2n) - v(vcm) + v(target)/2
+bsum2a sum2a_s 0 v = v(vrefp) + v(u2p) - v(vcm) - v(target)/2
 rsum2b sum2b_s xint2.sumb 10k
 rsum2a sum2a_s xint2.suma 10k
 
@@ -443,13 +447,13 @@ def transfer(folder, kit):
     return {"ota1_vout": ota1_vout, "ota1_vin": ota1_vin, "ota2_vout": ota2_vout, "ota2_vin": ota2_vin}
 
 
-# Settling of integrator1 over the step size
+# Settling of both integrators over the step size
 
-def settle_plan(steps):
+def settle_plan(steps, reference_v=0.6):
     """Clock, input and decision waveforms with one long integration phase per step.
 
-    The output's move alternates in sign from step to step, so it stays within half the
-    largest step. Times are in seconds, the clock and decision in logic levels.
+    Each step is a differential input and a decision bit. Times are in seconds, the clock and
+    decision in logic levels.
     """
     edge = 0.1e-9
     clock = [(0.0, 0)]
@@ -469,11 +473,8 @@ def settle_plan(steps):
 
     # Each step's input and decision change early in the p1 that samples it, the decision
     # 1.5 ns after p1 rises as the comparator's would.
-    for index, step in enumerate(steps):
-        rising = index % 2 == 0
-        decision = 0 if rising else 1
-        reference = -0.6 if rising else 0.6
-        inputs.append((time + 0.2e-9 if index else 0.0, reference + (step if rising else -step)))
+    for index, (vin, decision) in enumerate(steps):
+        inputs.append((time + 0.2e-9 if index else 0.0, vin))
         decisions.append((time + 1.5e-9 if index else 0.0, decision))
         longs.append(time + 5e-9)
         phase(1, 5e-9)
@@ -482,10 +483,27 @@ def settle_plan(steps):
     return clock, inputs, decisions, release, longs, time
 
 
+def settle_table(sizes, errors):
+    """Error against step size, sizes rising; steps closer than SETTLE_MERGE_V are averaged."""
+    order = np.argsort(sizes)
+    table_sizes, table_errors, group = [], [], []
+    for index in order:
+        if group and sizes[index] - sizes[group[0]] > SETTLE_MERGE_V:
+            table_sizes.append(float(np.mean([sizes[item] for item in group])))
+            table_errors.append(float(np.mean([errors[item] for item in group])))
+            group = []
+        group.append(index)
+    table_sizes.append(float(np.mean([sizes[item] for item in group])))
+    table_errors.append(float(np.mean([errors[item] for item in group])))
+    if len(table_sizes) < 2:
+        raise SystemExit("settle: fewer than two step sizes")
+    return table_sizes, table_errors
+
+
 def settle_deck(kit, steps):
     clock, inputs, decisions, release, _, stop = settle_plan(steps)
     clock_text = "pwl(" + " ".join(f"{time:.5g} {level * kit['vdd']:.4g}" for time, level in clock) + ")"
-    return preamble("First integrator settling over the step size", kit, ["clockgen"]) + f"""
+    return preamble("Integrator settling over the step size", kit, ["clockgen"]) + f"""
 * Start in p2 with EN high and the integrators in reset, run three cycles, release the reset
 * in the next p1, then give each step one long integration phase
 vclk clk_s 0 {clock_text}
@@ -507,7 +525,7 @@ vinn inn_s 0 {staircase(inputs, scale=-0.5, offset=kit['vdd'] / 2)}
 rinn inn_s inn 100
 
 * integrator 1 in its place, loaded by integrator 2 and the comparator, an ammeter in its bias line
-xbias vdd 0 en ib1 ib2 ibr bias
+xbias vdd 0 en ib1 ib2 ibr bg bias
 vib1 ib1 ib1m 0
 xtrimref vdd 0 en vrefp vrefn ibr iref trimref
 xtrimdac vdd 0 en iref high 0 0 0 0 0 foldp foldn trimdac
@@ -530,22 +548,28 @@ xcomp vdd 0 u2p u2n p1 dq dqb comparator
 
 .control
 set num_threads=1
-save v(p2) v(u1p) v(u1n) i(vib1)
+save v(p2) v(u1p) v(u1n) v(u2p) v(u2n) i(vib1)
 tran 50p {stop:.4g}
-let out = v(u1p) - v(u1n)
+let out1 = v(u1p) - v(u1n)
+let out2 = v(u2p) - v(u2n)
 let bias1 = i(vib1)
 set wr_singlescale
-wrdata settle.txt v(p2) out bias1
+wrdata settle.txt v(p2) out1 out2 bias1
 .endc
 .end
 """
 
 
 def settle(folder, kit, capacitors):
-    steps = SETTLE_STEPS_V
+    """Each integrator's error at the end of a normal integration phase, against its step size.
+
+    The end of a normal phase is when the top plates open and the comparator takes the held
+    second-stage output, so the error read there is the one the next decision sees.
+    """
+    steps = SETTLE_STEPS
     _, _, _, release, longs, _ = settle_plan(steps)
     simulate(folder, "settle", settle_deck(kit, steps))
-    time, (p2, out, bias1) = read_table(folder / "settle.txt", 3)
+    time, (p2, out1, out2, bias1) = read_table(folder / "settle.txt", 4)
     check_bias(folder, {"IB_OTA1": bias1[:1]}, "settle")
     half = kit["vdd"] / 2
     rises = waveform.rising_edges(time, p2, half)
@@ -556,31 +580,39 @@ def settle(folder, kit, capacitors):
     if not normal:
         raise SystemExit("settle: no normal integration phase before the reset release")
     length = float(np.median(normal))
-    ratio = capacitors["cs1_f"] / capacitors["ci1_f"]
-    errors, ideal_steps = [], []
-    for step, nominal in zip(steps, longs):
+    ratios = (capacitors["cs1_f"] / capacitors["ci1_f"], capacitors["cs2_f"] / capacitors["ci2_f"])
+    sizes, errors = ([], []), ([], [])
+    for (vin, decision), nominal in zip(steps, longs):
         rise = rises[np.argmin(np.abs(rises - nominal))]
         later = falls[falls > rise]
         if abs(rise - nominal) > 2.5e-9 or later.size == 0:
             raise SystemExit(f"settle: no long integration phase near {nominal * 1e9:.1f} ns")
+        feedback = density.FULL_SCALE_V if decision else -density.FULL_SCALE_V
 
-        # The settled value is read 1 ns before the long phase ends, clear of the kick that the
-        # clock edges give the output as p2 falls. The start only sets the step's direction.
-        start = np.interp(rise - 0.2e-9, time, out)
-        at_end = np.interp(rise + length, time, out)
-        at_4ns = np.interp(rise + 4e-9, time, out)
-        final = np.interp(later[0] - 1e-9, time, out)
-        direction = np.sign(final - start)
-        ideal = ratio * step
-        error = (final - at_end) * direction / ideal
-        print(f"step {step:.2f} V: ideal output step {ideal:.4f} V, settled {abs(final - start):.4f} V, "
-              f"error {error * 100:.4f}% at p2 falling ({length * 1e9:.2f} ns), "
-              f"{(final - at_4ns) * direction / ideal * 100:.4f}% at 4 ns")
-        if abs(final - start) < 0.5 * ideal:
-            raise SystemExit(f"settle: the {step} V step moved the output by {final - start:.4f} V only")
-        errors.append(float(error))
-        ideal_steps.append(float(ideal))
-    return {"settle_step_v": list(steps), "settle_error": errors, "settle_out_step_v": ideal_steps}
+        # The second stage's input is the first stage's output as it sampled it in p1.
+        held_input = np.interp(rise - 0.2e-9, time, out1)
+        for stage, (out, step_in) in enumerate(((out1, vin - feedback), (out2, held_input - feedback))):
+            # The settled value is read 1 ns before the long phase ends, clear of the kick that
+            # the clock edges give the output as p2 falls. The start only sets the direction.
+            start = np.interp(rise - 0.2e-9, time, out)
+            at_end = np.interp(rise + length, time, out)
+            final = np.interp(later[0] - 1e-9, time, out)
+            ideal = ratios[stage] * abs(step_in)
+            direction = np.sign(final - start)
+            error = (final - at_end) * direction / ideal
+            print(f"stage {stage + 1}, input {step_in:+.3f} V: ideal step {ideal:.4f} V, "
+                  f"settled {final - start:+.4f} V, error {error * 100:.4f}% at p2 falling ({length * 1e9:.2f} ns)")
+            if abs(final - start) < 0.5 * ideal:
+                raise SystemExit(f"settle: a {ideal:.3f} V step of stage {stage + 1} moved its output "
+                                 f"by {final - start:.4f} V only")
+            sizes[stage].append(float(ideal))
+            errors[stage].append(float(error))
+    values = {}
+    for stage in range(2):
+        table_sizes, table_errors = settle_table(sizes[stage], errors[stage])
+        values[f"settle{stage + 1}_out_step_v"] = table_sizes
+        values[f"settle{stage + 1}_error"] = table_errors
+    return values
 
 
 # Trim table at every code
@@ -614,7 +646,7 @@ def trim_deck(kit):
 {bits}
 
 * bias with an ammeter, the OTA2 line into a diode, trim reference and trim DAC
-xbias vdd 0 en ib1 ib2 ibr bias
+xbias vdd 0 en ib1 ib2 ibr bg bias
 vib1 ib1 ib1m 0
 xdiode2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtrimref vdd 0 en vrefp vrefn ibr iref trimref
@@ -796,7 +828,7 @@ vinn inn_s 0 {{vcm}}
 rinn inn_s inn 100 noisy=0
 
 * bias, trim reference and trim DAC at code 32 on the folding nodes
-xbias vdd 0 en ib1 ib2 ibr bias
+xbias vdd 0 en ib1 ib2 ibr bg bias
 xdiode2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtrimref vdd 0 en vrefp vrefn ibr iref trimref
 vt5 t5_s 0 {{vdd}}
@@ -878,7 +910,7 @@ rinp inp vcm 100
 rinn inn vcm 100
 
 * bias with ammeters, trim reference and trim DAC at code 32
-xbias vdd 0 en ib1 ib2 ibr bias
+xbias vdd 0 en ib1 ib2 ibr bg bias
 vib1 ib1 ib1m 0
 vib2 ib2 ib2m 0
 vibr ibr ibrm 0

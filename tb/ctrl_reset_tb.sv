@@ -15,12 +15,12 @@ module ctrl_reset_tb;
     logic [15:0] lfsr;
 
     sdm_ctrl held_low (
-        .clk(clk_low), .en(en_low), .dout(dout_low),
+        .clk(clk_low), .en(en_low), .bias_good(1'b1), .dout(dout_low),
         .cal(outputs_low[10]), .rst(outputs_low[9]), .trim(outputs_low[8:3]),
         .ready(outputs_low[2]), .bitstream(outputs_low[1]), .saturated(outputs_low[0]));
 
     sdm_ctrl held_high (
-        .clk(clk_high), .en(en_high), .dout(dout_high),
+        .clk(clk_high), .en(en_high), .bias_good(1'b1), .dout(dout_high),
         .cal(outputs_high[10]), .rst(outputs_high[9]), .trim(outputs_high[8:3]),
         .ready(outputs_high[2]), .bitstream(outputs_high[1]), .saturated(outputs_high[0]));
 

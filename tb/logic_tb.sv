@@ -12,6 +12,8 @@ module logic_tb;
     logic clk = 1'b1;
     logic clkd = 1'b0;
     logic en;
+    logic bias_good = 1'b1;
+    logic drop_bias;
     logic dout;
     logic cal, rst, ready, bitstream, saturated;
     logic [5:0] trim;
@@ -44,7 +46,7 @@ module logic_tb;
     end
 
     sdm_model model (.clk(clk), .en(en), .cal(cal), .rst(rst), .trim(trim), .vin(vin), .dout(dout));
-    sdm_ctrl ctrl (.clk(clkd), .en(en), .dout(dout), .cal(cal), .rst(rst), .trim(trim),
+    sdm_ctrl ctrl (.clk(clkd), .en(en), .bias_good(bias_good), .dout(dout), .cal(cal), .rst(rst), .trim(trim),
                    .ready(ready), .bitstream(bitstream), .saturated(saturated));
 
     // Compare the retimed bit with the decision one CLKD edge earlier. Both are read as the edge
@@ -87,6 +89,7 @@ module logic_tb;
     initial begin
         if (!$value$plusargs("vin=%f", vin)) $fatal(1, "run with +vin=VOLTS");
         if (!$value$plusargs("abort=%d", abort_cycle)) abort_cycle = 0;
+        drop_bias = $test$plusargs("drop_bias");
         if (!$value$plusargs("bits=%d", bit_count)) $fatal(1, "run with +bits=N");
 
         // EN leaves its unknown power-up state low, then rises between CLKD edges
@@ -95,11 +98,12 @@ module logic_tb;
         #52;
         en = 1'b1;
 
-        // drop EN mid-calibration, check the reset values while it is low, then raise it again
+        // drop EN or bias good mid-calibration, check the reset values while it is low, then raise it again
         if (abort_cycle > 0) begin
             repeat (abort_cycle) @(posedge clkd);
             #3;
-            en = 1'b0;
+            if (drop_bias) bias_good = 1'b0;
+            else en = 1'b0;
             #0.5;
             check_reset();
             repeat (RESET_CYCLES) begin
@@ -109,6 +113,7 @@ module logic_tb;
             end
             #2;
             en = 1'b1;
+            bias_good = 1'b1;
         end
 
         calibrate();

@@ -42,7 +42,7 @@ module model_tb;
     end
 
     sdm_model dut (.clk(clk), .en(en), .cal(cal), .rst(rst), .trim(trim), .vin(vin), .dout(dout));
-    sdm_ctrl ctrl (.clk(clkd), .en(en), .dout(dout), .cal(cal_ctrl), .rst(rst_ctrl), .trim(trim_ctrl),
+    sdm_ctrl ctrl (.clk(clkd), .en(en), .bias_good(1'b1), .dout(dout), .cal(cal_ctrl), .rst(rst_ctrl), .trim(trim_ctrl),
                    .ready(ready), .bitstream(bitstream), .saturated(saturated));
 
     // controls from the controller, or held by the bench

@@ -87,7 +87,7 @@ def test_garbled_parameter_file_fails(tmp_path):
 def test_parameter_file_without_a_key_fails(tmp_path):
     good = tmp_path / "good.txt"
     model.write_parameters(good, model.ideal_parameters())
-    lines = [line for line in good.read_text().splitlines() if not line.startswith("settle_error")]
+    lines = [line for line in good.read_text().splitlines() if not line.startswith("settle2_error")]
     cut = tmp_path / "cut.txt"
     cut.write_text("\n".join(lines) + "\n")
     with pytest.raises(SystemExit, match="model failed"):

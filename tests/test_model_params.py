@@ -75,11 +75,22 @@ def test_trim_bits_spell_each_code_in_its_slot():
         assert sum(level << bit for bit, level in enumerate(held)) == code
 
 
-def test_settle_steps_alternate_and_cover_each_size():
-    clock, inputs, decisions, release, longs, stop = model_params.settle_plan((0.15, 0.3, 0.6, 0.9))
-    assert [decision for _, decision in decisions] == [0, 1, 0, 1]
-    references = [-0.6, 0.6, -0.6, 0.6]
-    sizes = [abs(vin - reference) for (_, vin), reference in zip(inputs, references)]
-    assert sizes == pytest.approx([0.15, 0.3, 0.6, 0.9])
+def test_settle_steps_follow_their_plan():
+    steps = ((-0.45, 0), (0.3, 1), (0.0, 0))
+    clock, inputs, decisions, release, longs, stop = model_params.settle_plan(steps)
+    assert [decision for _, decision in decisions] == [0, 1, 0]
+    assert [vin for _, vin in inputs] == pytest.approx([-0.45, 0.3, 0.0])
     assert release < longs[0] < stop
+    assert [later - earlier for earlier, later in zip(longs, longs[1:])] == pytest.approx([25e-9, 25e-9])
     assert all(later > earlier for (earlier, _), (later, _) in zip(clock, clock[1:]))
+
+
+def test_settle_table_sorts_and_merges_close_steps():
+    sizes, errors = model_params.settle_table([0.3, 0.1, 0.305, 0.6], [0.02, 0.01, 0.04, -0.05])
+    assert sizes == pytest.approx([0.1, 0.3025, 0.6])
+    assert errors == pytest.approx([0.01, 0.03, -0.05])
+
+
+def test_settle_table_needs_two_sizes():
+    with pytest.raises(SystemExit):
+        model_params.settle_table([0.3, 0.302], [0.01, 0.02])

@@ -99,7 +99,7 @@ CMI), and is included by the testbenches.
 | `integrator2` | OTA2, Cs2 = 2 and Ci2 = 4 units a side, transmission gates, reset across Ci2 |
 | `comparator` | StrongARM latch, isolation inverters, NAND SR latch, output buffers |
 | `clockgen` | cross-coupled NAND non-overlap generator, delayed and gated phases, CLKD from an RC delay |
-| `trimref` | amplifier forcing VREFP - VREFN across R_T (res_high_po), 1:8 PMOS mirror to the DAC |
+| `trimref` | amplifier forcing VREFP - VREFN across R_T (res_high_po), 1:10 PMOS mirror to the DAC |
 | `trimdac` | six binary-weighted self-cascoded sinks of I_u, each steered to OUTP or OUTN, and a matched source returning 31.5 I_u into each output |
 | `sdm_ctrl` (`rtl/sdm_ctrl.sv`) | the controller: reset synchronizer, wake count, six-trial search with sinc2-weighted sums, bracket, READY |
 
