@@ -17,9 +17,9 @@ bcm cm_s 0 v=v(vdd)/2
 rcm cm_s vcm 20
 ccm vcm 0 100p
 
-* Clock at the supply's level, falling through half of it at every multiple of 10 ns
-vphase phase 0 pulse(0 1 4.95n 100p 100p 4.9n 10n)
-bclk clk_s 0 v=v(vdd)*v(phase)
+* Clock held low (p2), so the clock generator's phases stay still. The wake testbench runs the
+* clock; a running clock here took 9 minutes at ff_cold, most of it in the clock generator.
+vclk clk_s 0 0
 rclk clk_s clk 100
 
 * EN, RST and CAL tied to the supply, D held low
@@ -85,7 +85,7 @@ let ramp_good_us = (ramp_good + abs(ramp_good)) / 2 * 1e6
 let dip_good_us = (dip_good + abs(dip_good)) / 2 * 1e6
 print ramp_ibias_ua dip_ibias_ua ramp_good_us dip_good_us
 
-* Sample every signal where each p1 ends, at the multiples of 10 ns
+* Sample every signal at the multiples of 10 ns
 linearize v(vdd) i(vib1) i(vib2) i(vibr) v(u1p) v(u1n) v(u2p) v(u2n)
 
 * Worst relative error of the seven signals against the mean of each window's last 10 samples, held

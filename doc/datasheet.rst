@@ -66,6 +66,9 @@ Pins
    * - CLKD
      - out
      - controller clock, rising in the middle of p2
+   * - BG
+     - out
+     - bias good: the bias core carries more than half its current; low while EN is low
 
 .. list-table:: ``sdm_ctrl``
    :header-rows: 1
@@ -82,6 +85,10 @@ Pins
      - in
      - 1
      - EN; low resets every register at once
+   * - bias_good
+     - in
+     - 1
+     - BG; low resets every register at once, as EN does
    * - dout
      - in
      - 1
@@ -123,7 +130,8 @@ Operating conditions
      - +-0.6 V differential full scale, from a source of at most 100 ohm a side; keep a DC input within
        +-0.3 V and a tone within -6 dBFS, where the first integrator stays in its +-0.45 V swing
    * - EN
-     - low for at least 10 ns before each wake, so the bias start-up capacitor recharges
+     - asserted again after every power-up and after every supply event below 1.62 V, which the chip's
+       supervisor reports
 
 The figures below were simulated with these source impedances and decouplings. The trim DAC's unit current comes
 from VREFP - VREFN across an on-chip resistor, so the trim step follows the reference difference.
@@ -151,6 +159,13 @@ their sums, and the smaller wins. CAL then opens, TRIM takes its final code two 
 
 EN low resets the controller at once, whatever the clock does, and powers the core down to under 5 uA. Raising
 EN again starts a new wake and calibration.
+
+The bias core restarts by itself whenever it is enabled and carries less than half its current, so a supply that
+ramps up with EN already high, or one that dips, leaves no core stalled at zero current. BG reports the core's
+state through a 100 ns filter and clears the controller together with EN, so READY cannot rise on a dead core
+and falls if the core stops. With VDD below 1.62 V, BG can read high while the core is still short of its
+current, and the calibration made there is not valid. Such a supply is the chip's supervisor's to report, and you
+must assert EN again once the supply is back in range.
 
 Results
 -------
@@ -302,6 +317,7 @@ Integration notes
   (the bitstream) and weighs that register, so D needs only to meet one flop's setup at the next CLKD edge.
 - Drive CAL, RST and TRIM from the controller's registers. They change just after CLKD, in the middle of p2,
   where the switch phases do not glitch.
-- The controller's flow constrains ``en`` as an asynchronous reset with no hold check.
+- The controller's flow constrains ``en`` and ``bias_good`` as asynchronous resets with no hold check. Connect
+  ``bias_good`` to BG.
 - ``saturated`` high after READY means that the input offset lies beyond the +-24 mV trim range, and the
   converter then carries the rest as an offset.

@@ -278,3 +278,71 @@ the RTL (checked against Icarus on 30 runs) and with Icarus runs, and no failing
      - No change. The interpolated code 1 assumes that bits 0 and 1 are weighted in proportion, and a bit-0
        weight error e adds about e/2 to the worst offset left.
      - ``logic_bench``, ``offset_trimmed`` (model, every corner, 8 samples).
+
+Review of the first release
+---------------------------
+
+The first release met every row at the nominal sample of each corner. Its review read the netlists, reran CI on
+a clean clone and simulated integrator 2 with long integration phases at ss_cold. The findings below are those
+that concern the analog core. Five more (the controller's timing at the cold slow library, its leakage in the
+powered-down current, READY against a finished calibration, the trim table's source and the offset agreement)
+and the documents' currency are not mended yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R18
+     - At ss_cold integrator 2 left 15% of a 0.09 V step and 40% of a 0.48 V step at the end of the real 4.47 ns
+       p2, with OTA2's tail node at 0.173 V and its sinks at 0.126 V because its inputs sat at VCM. No row saw
+       it, and the model's second stage settled at once.
+     - high
+     - Integrator 2 samples VREFP on its top plates, OTA2 is sized on the first stage's budget scaled by Cs2 and
+       Ci2 (18 x IBIAS tail, no compensation capacitor), its reset ties the summing nodes to VREFP and shorts
+       FBP to FBN, and ``ota2_loop`` holds the summing nodes at that level. The model's second stage takes its
+       own settling table, read at the end of a normal p2.
+     - ``int2_settling`` and ``int2_settling_decision`` (project rows, 2%, every corner); the model's ``sndr``;
+       ``make long-tone``. Runs.
+   * - R19
+     - int1_settling read 0.94% at ss_cold on the nominal sample. OTA1's bias spread about 9% per sigma, and 8
+       fixed-seed samples at ss_cold gave 0.56 to 2.84%. A step that ends at the swing edge settles 10 to 25%
+       worse than the step from reset.
+     - high
+     - Bias core at K = 16 with R_B doubled, PMOS mirrors of four times the area, OTA1's line at 2.5 core units
+       (25 uA at tt), the trim reference mirror at 1:10 and wider DAC return units to keep the trim step and
+       OTA1's gain. The bench adds a step to the swing edge. The spread is 2.6% per sigma at ss_cold, and a run
+       with OTA1's current at -3 sigma gives 0.69%.
+     - ``int1_settling`` (every corner) and ``int1_settling_mismatch`` (project row, 8 samples at ss_cold and
+       ss_hot); the -3 sigma run and the wake and trim step under 8 samples in the design notes. Runs.
+   * - R20
+     - The start-up fired only at EN rising, so a power-up with EN high or a supply dip could leave the core at
+       zero current while the controller raised READY. A power-up with EN high could start the controller in
+       an unused state.
+     - high
+     - A detector compares half the core current with a degenerated unit and kicks VP whenever EN is high and the
+       core is below half its current. Bias good (the detector through a 100 ns filter) clears the controller
+       with EN, and unused controller states return to the wake.
+     - ``bias_restart`` rows (ramp and dip, every corner); planted fault ``bias_startup_one_shot``;
+       ``logic_bench`` case with bias good dropped during the search. Runs.
+   * - R27
+     - The tone took 11.4 to 13.7 minutes against a 15-minute limit and timed out on a loaded machine, and the
+       transient-fallback note stood on ``ota1_loop``, ``ota2_loop`` and ``trim``. At ss_cold that fallback gave
+       ``ota1_loop`` an operating point whose loop crossed at 303 MHz where the true one crosses at 217 MHz.
+     - medium
+     - Limits of 20 minutes for the longest runs, each run within half of its limit. ``ota1_loop`` powers its
+       static-transfer copy down at the operating point, ``ota2_loop`` servos its summing nodes through 10 Mohm,
+       and ``trim`` wakes the core in a transient from 0 V.
+     - The README's run-time table; the sign-off output. Runs.
+   * - R29
+     - A held-out 8192-cycle transistor tone read 48.11 dB at tt against the ideal loop's mean of 49.81 dB over
+       phases, with the excess in shaped noise near the band edge, the signature of a comparator deciding on an
+       unsettled u2.
+     - high
+     - u2 is read at the comparator's decision in ``int2_settle``, and the model carries the second stage's
+       settling. The open-loop agreement bench between the model and the transistors is not built yet.
+     - ``int2_settling_decision``; ``make long-tone`` records in the design notes. Runs, outside CI for the tone.

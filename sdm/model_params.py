@@ -349,7 +349,8 @@ def transfer_deck(kit):
     return preamble("OTA static transfers inside the integrators", kit) + f"""
 * The transfers come from a transient that wakes the blocks and then holds each output target
 * for {TRANSFER_SLOT * 1e9:.0f} ns. A DC sweep needs gmin stepping at every point, and at ss_cold some
-* mismatch samples left points to ngspice's transient fallback.
+* mismatch samples left points to ngspice's transient fallback. Even the powered-down operating
+* point fell back in some samples, so the transient starts from zero volts (uic) instead.
 
 {wake_fixture(TRANSFER_WAKE)}
 * bias with ammeters, trim reference and trim DAC at code 32 on the folding nodes
@@ -382,7 +383,7 @@ rsum2a sum2a_s xint2.suma 10k
 .control
 set num_threads=1
 save u1p u1n u2p u2n xint1.suma xint1.sumb xint2.suma xint2.sumb vib1#branch vib2#branch
-tran 2n {ends[-1] + 2e-9:.5g}
+tran 2n {ends[-1] + 2e-9:.5g} uic
 
 * each OTA's INP is its integrator's SUMB and its INN is SUMA
 let out1 = v(u1p) - v(u1n)

@@ -93,10 +93,10 @@ CMI), and is included by the testbenches.
 
 | Cell | Contents |
 |---|---|
-| `bias` | constant-gm core of nfet_01v8_lvt with a res_high_po resistor, start-up, power-down; 20, 10 and 10 uA out |
-| `ota` | OTA2: folded cascode, lvt input pair, resistive-capacitive common-mode sense, CMO/CMI brought out |
+| `bias` | constant-gm core of nfet_01v8_lvt (K = 16) with a res_high_po resistor, a start-up that fires whenever the core is off, bias good, power-down; 25, 10 and 10 uA out |
+| `ota` | OTA2: folded cascode whose inputs sit near VREFP, lvt input pair, resistive-capacitive common-mode sense, CMO/CMI brought out |
 | `integrator1` | OTA1 (`ota1`, a larger folded cascode whose inputs sit near VREFP), Cs1 = 5 and Ci1 = 10 MIM units of 50 fF a side, PMOS top-plate switches to VREFP, PMOS and NMOS reference switches, input transmission gates, reset of the summing nodes to VREFP; drawn in `layout/integrator1.tcl` |
-| `integrator2` | OTA2, Cs2 = 2 and Ci2 = 4 units a side, transmission gates, reset across Ci2 |
+| `integrator2` | OTA2, Cs2 = 2 and Ci2 = 4 units a side, PMOS top-plate switches to VREFP, PMOS and NMOS reference switches, reset of the summing nodes to VREFP |
 | `comparator` | StrongARM latch, isolation inverters, NAND SR latch, output buffers |
 | `clockgen` | cross-coupled NAND non-overlap generator, delayed and gated phases, CLKD from an RC delay |
 | `trimref` | amplifier forcing VREFP - VREFN across R_T (res_high_po), 1:10 PMOS mirror to the DAC |
@@ -115,6 +115,7 @@ CMI), and is included by the testbenches.
 | TRIM5 to TRIM0 | in | trim code; a higher code lowers the ones-density |
 | D | out | comparator decision, valid from 1.5 ns after p1 rises to the next p1 |
 | CLKD | out | clock for the controller, in the middle of p2 |
+| BG | out | bias good: the bias core carries more than half its current; clears the controller with EN |
 
 Raising the trim code by one lowers the input-referred offset by one step (about 1 mV). The DAC's differential
 current is (2c - 63) I_u, so it has no zero code and its centre lies between codes 31 and 32.
