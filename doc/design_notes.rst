@@ -628,15 +628,57 @@ Second stage's settling in the model
    At ss_cold the second stage now leaves 0.16 to 0.77% of a step there (model run of this change, after the
    rework). The first stage's table now holds steps in both directions too.
 
+Long transistor tones
+---------------------
+
+``make long-tone`` runs the tone testbench on an 8192-cycle record (tone at bin 40, 488 kHz) at tt and ss_cold and
+prints, beside the transistors' SNDR, the ideal loop's figure on the same clock instants at the testbench's phase
+and over 16 evenly spaced phases. The run below was made on the circuits of commit 17526ee, except that the trim
+DAC's return units were still 12 um wide instead of 20 um (extracted integrator1, the other blocks schematic).
+It took 92 minutes of wall time for the two corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Ideal, same phase
+     - Ideal, mean of 16 phases (least to most)
+     - Gap to the mean
+     - Model, 2^16 points (ideal 49.62 dB)
+   * - tt
+     - 49.36 dB
+     - 50.50 dB
+     - 49.80 dB (49.19 to 50.50)
+     - 0.44 dB under
+     - 49.75 dB
+   * - ss_cold
+     - 49.95 dB
+     - 50.61 dB
+     - 49.40 dB (48.90 to 50.61)
+     - 0.55 dB over
+     - 49.86 dB
+
+Before the rework the same record read 48.11 dB at tt against a mean of 49.81 dB, 1.7 dB under. The gap at tt is
+now within the 0.5 dB allowed, so no mend was made. The model's figures come from the ``model`` runs of the
+sign-off run of commit 17526ee (made before CI, with 6 cores). ``sdm/model_budget.py`` on those runs' parameters, with one non-ideality at a
+time against 49.57 dB with every parameter ideal, gives the second integrator's settling 49.15 dB at tt and
+49.03 dB at ss_cold (about -59 dBc), OTA2's static transfer 49.10 and 49.05 dB (about -59 dBc), and the first
+integrator's settling 49.56 and 49.33 dB (-76 and -62 dBc). The other groups add nothing that a 2^16-point record
+resolves, and all together read 49.75 and 49.86 dB, because the single record's noise moves by a few tenths of a
+dB with any change of the loop's state. The comparator's timing adds to the second stage's error: ``int2_settle``
+reads 0.27 to 0.83% 4 ns into p2 but 1.23 to 1.45% at the decision, from the top-plate switch's charge as p2 ends
+and the latch's kick. The model reads its table at the end of a normal p2 and leaves that difference out.
+
 Crossings
 ---------
 
 Each block's shortest testbench was run once at the crossings that the four sign-off corners miss, with
 ``make crossings`` (``signoff run sweeps/crossings.toml``, outside CI, integrator1 from its merged extracted
-netlist as in the modulator configuration). ss_cold_rclow is ss, 1.62 V, -40 C with resistors and capacitors low,
-ff_hot_lowv is ff, 1.62 V, 105 C with typical passives, and ff_cold_rchigh is ff, 1.98 V, -40 C with resistors and
-capacitors high. Every result of that run is listed, failures too, and the rows that miss stand in
-``signoff/pending``. The run was made before the bias core's devices were enlarged and has not been repeated.
+netlist as in the modulator configuration, the other blocks schematic). ss_cold_rclow is ss, 1.62 V, -40 C with
+resistors and capacitors low, ff_hot_lowv is ff, 1.62 V, 105 C with typical passives, and ff_cold_rchigh is ff,
+1.98 V, -40 C with resistors and capacitors high. The run below was made on commit 4953e72 and took 5.8 minutes of
+wall time on 8 cores. Every result is listed, failures too, and the rows that miss stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -648,119 +690,129 @@ capacitors high. Every result of that run is listed, failures too, and the rows 
      - ff_cold_rchigh
    * - ``int1_settling``
      - at most 1 %
-     - 0.227
-     - 0.269
-     - 0.00501
+     - 0.249
+     - 0.339
+     - 0.246
+   * - ``int2_settling``
+     - at most 2 %
+     - 0.326
+     - 0.346
+     - 0.321
+   * - ``int2_settling_decision``
+     - at most 2 %
+     - 1.48
+     - 1.1
+     - 1.35
    * - ``ota1_phase_margin``
      - at least 60 deg
-     - 72.9
-     - 73.7
-     - 70.1
+     - 74.3
+     - 74.8
+     - 70.9
    * - ``ota1_cm_phase_margin``
      - at least 45 deg
-     - 98.2
-     - 100.0
-     - 96.2
+     - 99.3
+     - 99.6
+     - 95.6
    * - ``ota2_phase_margin``
      - at least 60 deg
-     - 83.4
-     - 81.9
-     - 79.3
+     - 72.1
+     - 73.8
+     - 69.5
    * - ``ota2_cm_phase_margin``
      - at least 45 deg
-     - 94.4
-     - 88.9
-     - 85.5
+     - 92.5
+     - 90.7
+     - 83.6
    * - ``trim_range``
      - at least 24 mV
-     - 35.7
-     - 28.8
-     - 26.7
+     - 34.7
+     - 30.7
+     - 29
    * - ``trim_reference_phase_margin``
      - at least 45 deg
-     - 83.8
-     - 85.2
-     - 83.1
+     - 84.8
+     - 86
+     - 84.2
    * - ``wake_settling``
      - at most 1 us
-     - 0.614
-     - 0.464
      - 0.524
+     - 0.414
+     - 0.604
    * - ``bias_startup``
      - at least 1 uA
-     - 9.04
-     - 11.2
-     - 7.82
+     - 10.3
+     - 11.4
+     - 7.65
    * - ``trim_step``
      - 0.85 to 1.15 mV
-     - 1.13
-     - 0.915
-     - 0.846 (missed)
+     - 1.1
+     - 0.974
+     - 0.921
    * - ``trim_bit_weights``
      - at most 0.5 LSB
-     - 0.319
-     - 0.103
-     - 0.205
+     - 0.232
+     - 0.0951
+     - 0.215
    * - ``ota1_gain_over_swing``
      - at least 50 dB
-     - 51.3
-     - 49.8 (missed)
-     - 53.7
+     - 52.2
+     - 49 (missed)
+     - 54
    * - ``ota2_gain_over_swing``
      - at least 45 dB
-     - 52.9
-     - 51.3
-     - 52.7
+     - 53.4
+     - 53.4
+     - 55
    * - ``ota1_cm_control``
      - at most 30 mV
-     - 14.6
-     - 4.47
-     - 19.9
+     - 21.4
+     - 9.13
+     - 17.1
    * - ``ota1_cm_with_dac``
      - at most 20 mV
-     - 13.9
-     - 4.37
-     - 19.1
+     - 20.5 (missed)
+     - 8.84
+     - 16.4
    * - ``ota2_cm_control``
      - at most 30 mV
-     - 1.36
-     - 18.7
-     - 13.2
+     - 18.3
+     - 6.23
+     - 14.4
    * - ``clock_nonoverlap_min``
      - at least 0.2 ns
-     - 0.508
-     - 0.36
-     - 0.234
+     - 0.509
+     - 0.363
+     - 0.236
    * - ``clock_nonoverlap_max``
      - at most 0.6 ns
-     - 0.545
-     - 0.394
-     - 0.255
+     - 0.546
+     - 0.396
+     - 0.257
    * - ``clock_gated_gap``
      - at least 0.15 ns
-     - 0.364
-     - 0.259
-     - 0.169
+     - 0.361
+     - 0.257
+     - 0.167
    * - ``clock_p2d_delay``
      - at most 0.3 ns
-     - 0.229
-     - 0.165
-     - 0.108
+     - 0.231
+     - 0.167
+     - 0.109
    * - ``clock_p2_high``
      - at least 4.2 ns
-     - 4.53
-     - 4.66
+     - 4.52
+     - 4.65
      - 4.77
    * - ``clock_clkd_after_p2d``
      - at least 1 ns
-     - 1.84
+     - 1.85
      - 1.9
      - 2.09
    * - ``clock_clkd_before_p2_fall``
      - at least 1 ns
      - 2.45
-     - 2.59
-     - 2.57
+     - 2.58
+     - 2.56
    * - ``comparator_decision``
      - at most 2 ns
      - 1.3
@@ -772,8 +824,23 @@ capacitors high. Every result of that run is listed, failures too, and the rows 
      - 0
      - 0
 
-Two rows miss there: the trim step (0.846 mV at ff_cold_rchigh, against 0.85 mV) and OTA1's gain over its swing
-(49.8 dB at ff_hot_lowv, against 50 dB). Their causes have not been analysed yet, and no mend has been tried.
+The trim step at ff_cold_rchigh, which missed in the first release's run (0.846 mV), is met now that the trim
+reference's mirror rose with OTA1's current. Two rows miss.
+
+OTA1's gain over its swing at ff_hot_lowv
+   49.0 dB against 50 dB (49.8 dB in the first release's run). At 1.62 V and 105 C OTA1's stacked output devices
+   run short of room at the swing edge, and the trim DAC's return units, whose current rose with the 1:10
+   reference mirror, load the folding nodes near triode. A scratch run of ``ota1_loop`` at ff_hot_lowv with
+   OTA1's line back at 20 uA gives 49.27 dB, so the higher OTA1 current costs only 0.27 dB of the loss. Attempts
+   recorded so far, all at ss_hot where the same limit applies: the return units at 16, 20, 24 and 32 um instead
+   of 12 um (20 um gives 50.26 dB, and wider ones level off near 50.3 dB) and OTA1's current at 1.5 times (49.5
+   dB). OTA1's devices are drawn, and a resize of its output stage is left to the redraw of integrator1.
+
+OTA1's output common mode with the DAC at ss_cold_rclow
+   20.5 mV against 20 mV. With low resistors the trim reference's unit current is high, and the DAC's return
+   mirror, which sits near triode on the folding nodes, leaves a larger common-mode current. It is new in this
+   release. The same scratch run with OTA1's line at 20 uA gives 15.4 mV, so it follows the higher OTA1 current
+   as much as the DAC's. No attempt to mend it has been made yet.
 
 Real-number model
 -----------------
