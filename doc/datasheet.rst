@@ -170,6 +170,10 @@ must assert EN again once the supply is back in range.
 Results
 -------
 
+The table and the curves below are those of the first release and were not rerun on the current circuits, whose
+second integrator, bias core and trim reference have changed. The current figures, from the CI run of commit
+6884872, are in ``README.md``.
+
 Every figure comes from a run of ``.ci/run`` on a clean clone (``signoff run`` of ``signoff/modulator.toml``):
 the transistor rows from the run after the bias core's devices were enlarged, in which every row passed, and the
 model and controller rows from the final run recorded in ``README.md``. The first integrator is simulated from

@@ -613,6 +613,8 @@ Tone testbench near its time-out
    accuracy. With the tone's time step (0.2 ns, at most 1 ns) the int1_settle step at ss_cold reads 0.54% where
    its own 10 ps step gives 0.94%, and with trtol = 15 as well it reads 0.18%. So the tone keeps ngspice's default
    tolerances, and its settling is seen less sharply than in ``int1_settle``, which is the row that judges it.
+   In the CI run of commit 6884872 the tone took 10.9 minutes, and 10.7 minutes alone afterwards, so it still
+   misses half of its 20-minute limit by 0.7 minutes.
 
 Model parameters on the transient fallback in two mismatch samples
    With the new bias core, the static-transfer testbench of ``sdm/model_params.py`` fell back to the transient

@@ -22,68 +22,70 @@ The user guide, with the pins, operating conditions, the wake and calibration se
 
 ## Results
 
-The figures below come from one `signoff run` of each configuration, made by `.ci/run` on a clean clone (8 cores).
-The final run (commit 581dc35, 20.9 minutes) ends SIGNOFF PASS for both configurations. The transistor rows are
-those of the run before it, with the same circuits, and the model, logic and flow rows those of the final run. integrator1 is simulated
-from its extracted layout (capacitance only, parallel fingers merged), and every other block from its schematic
-with junction areas and estimated wire loads. The model's figures take their parameters from block testbenches
-on the same netlists at the same corner and sample. The worst value over the four corners (tt, ss_hot, ss_cold,
-ff_cold) is given with its corner.
+The figures below come from one `.ci/run` on a clean clone of commit 6884872 with an empty HOME (8 cores, 25.9
+minutes), which ends SIGNOFF PASS for both configurations with every fault caught. integrator1 is simulated from
+its extracted layout (capacitance only, parallel fingers merged), and every other block from its schematic with
+junction areas and estimated wire loads. The model's figures take their parameters from block testbenches on the
+same netlists at the same corner and sample. The worst value over the four corners (tt, ss_hot, ss_cold, ff_cold)
+is given with its corner. The datasheet's results table and curves predate this run and were not redrawn.
 
 | Row | Limit | Worst (corner) | Netlist | Status |
 |---|---|---|---|---|
-| `sndr`: SNDR in 2 MHz, -6 dBFS at 505 kHz, 2^16 points, after trim | at least 48 dB | 49.38 dB (tt), up to 50.03 dB; the ideal loop on the same record gives 49.62 dB | model (noise an estimate from .noise) | met |
-| `sndr_stretch` | at least 52 dB | 49.38 dB (tt) | model | missed, gates nothing |
+| `sndr`: SNDR in 2 MHz, -6 dBFS at 505 kHz, 2^16 points, after trim | at least 48 dB | 49.64 dB (ff_cold), up to 49.85 dB; the ideal loop on the same record gives 49.62 dB | model (noise an estimate from .noise) | met |
+| `sndr_stretch` | at least 52 dB | 49.64 dB (ff_cold) | model | missed, gates nothing |
 | `enable_to_ready` | at most 20 us | 17.65 us (every corner) | model with the controller RTL | met |
-| `offset_trimmed`, 8 samples at every corner | at most 1 mV | 0.41 mV (ff_cold, sample 6) | model with the controller RTL | met |
-| `offset_untrimmed` (reported), 8 samples at every corner | | up to 4.50 mV (ss_cold, sample 4) | model | reported |
-| `density_agreement`: model against transistors | at most 1% FS | 0.58% FS (ff_cold, -0.3 V) | model, extracted integrator1 | met |
-| `tone_typical`: SNDR in 2 MHz, -6 dBFS tone, 1024 cycles | at least 45 dB | 52.3 dB (tt); the ideal loop on the same record gives 47.4 dB | extracted integrator1 | met |
-| `power` at 1.8 V, 27 C | at most 9 mW | 3.37 mW (tt) | extracted integrator1 | met |
-| `powerdown_current` at 105 C, clock held low and high | at most 5 uA | 0.27 uA (ff_cold) | extracted integrator1 | met |
-| `dc_transfer`: sinc2 density against the ideal transfer | at most 2% FS | 0.67% FS (ff_cold, +0.25 V) | extracted integrator1 | met |
-| `int1_settling`: error 4 ns into the integration phase | at most 1% | 0.94% (ss_cold), 0.20% at best | extracted | met |
-| `ota1_phase_margin`, `ota2_phase_margin` | at least 60 deg | 69.7 deg (ff_cold), 77.4 deg (ff_cold) | extracted, schematic | met |
-| `ota1_cm_phase_margin`, `ota2_cm_phase_margin` | at least 45 deg | 97.8 and 84.6 deg (ff_cold) | extracted, schematic | met |
-| `trim_range`: signed span from the centre | at least 24 mV | 28.4 mV (ff_cold) | extracted integrator1 | met |
-| `trim_reference_phase_margin` | at least 45 deg | 83.1 deg (ss_cold) | schematic | met |
-| `wake_settling`: bias currents and OTA outputs to 1% | at most 1 us | 0.93 us (ss_cold) | extracted integrator1 | met |
-| `bias_startup`: core current 1 us after enable | at least 1 uA | 7.2 uA (ss_cold) | schematic | met |
-| `trim_sign` (project): density change from code 0 to 63 | at least 48 mV | 79.4 mV (tt) | extracted integrator1 | met |
-| `trim_step` (project) | 0.85 to 1.15 mV | 0.90 mV (ff_cold) to 1.07 mV (ss_cold) | extracted integrator1 | met |
-| `trim_bit_weights` (project) | at most 0.5 LSB | 0.30 LSB (ss_cold) | extracted integrator1 | met |
-| `trim_range_mismatch` (project), 8 samples at tt and ss_cold | at least 24 mV | 26.7 mV (tt, sample 1) | extracted integrator1 | met |
-| `trim_bit_weights_mismatch` (project), 8 samples | at most 0.5 LSB | 0.49 LSB (ss_cold, sample 5) | extracted integrator1 | met |
-| `offset_untrimmed_core` (project), 8 samples | at most 20 mV | 5.7 mV (ss_cold, sample 2) | extracted integrator1 | met |
-| `ota1_gain_over_swing`, `ota2_gain_over_swing` (project) | at least 50 and 45 dB | 50.9 dB (ss_hot), 51.6 dB (ss_cold) | schematic OTAs | met |
-| `ota1_cm_control`, `ota2_cm_control` (project) | at most 30 mV | 14.8 mV (ff_cold), 12.7 mV (ss_hot) | schematic OTAs | met |
-| `ota1_cm_with_dac` (project), codes 0, 32, 63 | at most 20 mV | 14.2 mV (ff_cold) | extracted integrator1 | met |
-| clock generator gaps (project) | see `signoff/modulator.toml` | non-overlap 0.23 to 0.54 ns, gated gap 0.17 ns (ff_cold) | schematic | met |
+| `offset_trimmed`, 8 samples at every corner | at most 1 mV | 0.44 mV (ss_cold, sample 8) | model with the controller RTL | met |
+| `offset_untrimmed` (reported), 8 samples at every corner | | up to 5.90 mV | model | reported |
+| `density_agreement`: model against transistors | at most 1% FS | 0.61% FS (ff_cold, -0.3 V) | model, extracted integrator1 | met |
+| `tone_typical`: SNDR in 2 MHz, -6 dBFS tone, 1024 cycles | at least 45 dB | 52.4 dB (tt) | extracted integrator1 | met |
+| `power` at 1.8 V, 27 C | at most 9 mW | 4.46 mW (tt) | extracted integrator1 | met |
+| `powerdown_current` at 105 C, clock held low and high | at most 5 uA | 0.29 uA (ff_cold), analog transistors only | extracted integrator1 | met |
+| `dc_transfer`: sinc2 density against the ideal transfer | at most 2% FS | 0.66% FS (ff_cold, +0.25 V) | extracted integrator1 | met |
+| `int1_settling`: error 4 ns into the integration phase, worse of the step from reset and the step to the swing edge | at most 1% | 0.77% (ss_hot), 0.60% at ss_cold | extracted | met |
+| `int1_settling_mismatch` (project), 8 samples at ss_cold and ss_hot | at most 1% | 0.80% (ss_hot, sample 2) | extracted | met |
+| `int2_settling` (project): error 4 ns into p2, steps up to 0.71 V | at most 2% | 0.83% (ss_cold) | schematic integrator2, extracted integrator1 | met |
+| `int2_settling_decision` (project): error at the comparator's decision | at most 2% | 1.45% (ss_cold) | schematic integrator2, extracted integrator1 | met |
+| `ota1_phase_margin`, `ota2_phase_margin` | at least 60 deg | 70.4 deg (ff_cold), 68.2 deg (ff_cold) | extracted, schematic | met |
+| `ota1_cm_phase_margin`, `ota2_cm_phase_margin` | at least 45 deg | 97.5 and 86.8 deg (ff_cold) | extracted, schematic | met |
+| `trim_range`: signed span from the centre | at least 24 mV | 30.8 mV (ff_cold) | extracted integrator1 | met |
+| `trim_reference_phase_margin` | at least 45 deg | 84.2 deg (ss_cold) | schematic | met |
+| `wake_settling`: bias currents and OTA outputs to 1% | at most 1 us | 0.76 us (ss_cold) | extracted integrator1 | met |
+| `bias_startup`: core current 1 us after enable | at least 1 uA | 7.5 uA (ss_cold) | schematic | met |
+| `bias_restart_*` (project): core current, settling and bias good after a 10 us VDD ramp and a 1 us dip to 1.3 V | at least 1 uA, at most 1 us, at most 1 us | 7.5 uA (ss_cold); 0.20 us (ramp, ss_hot) and 0.44 us (dip, ss_cold); bias good high before VDD is back | extracted integrator1 | met |
+| `trim_sign` (project): density change from code 0 to 63 | at least 48 mV | 84.8 mV (tt) | extracted integrator1 | met |
+| `trim_step` (project) | 0.85 to 1.15 mV | 0.98 mV (ff_cold) to 1.04 mV (ss_cold) | extracted integrator1 | met |
+| `trim_bit_weights` (project) | at most 0.5 LSB | 0.26 LSB (ss_cold) | extracted integrator1 | met |
+| `trim_range_mismatch` (project), 8 samples at tt and ss_cold | at least 24 mV | 29.3 mV (tt, sample 6) | extracted integrator1 | met |
+| `trim_bit_weights_mismatch` (project), 8 samples | at most 0.5 LSB | 0.37 LSB (ss_cold, sample 4) | extracted integrator1 | met |
+| `offset_untrimmed_core` (project), 8 samples | at most 20 mV | 3.9 mV (ss_cold, sample 6) | extracted integrator1 | met |
+| `ota1_gain_over_swing`, `ota2_gain_over_swing` (project) | at least 50 and 45 dB | 50.3 dB (ss_hot), 53.5 dB (ss_cold) | schematic OTAs | met |
+| `ota1_cm_control`, `ota2_cm_control` (project) | at most 30 mV | 17.5 mV (ss_hot), 15.5 mV (ss_hot) | schematic OTAs | met |
+| `ota1_cm_with_dac` (project), codes 0, 32, 63 | at most 20 mV | 17.0 mV (ss_hot) | extracted integrator1 | met |
+| clock generator gaps (project) | see `signoff/modulator.toml` | non-overlap 0.24 to 0.55 ns, gated gap 0.17 ns (ff_cold) | schematic | met |
 | `comparator_decision` (project), 1 mV input | at most 2 ns | 1.30 ns (ss_cold), no wrong decision | schematic | met |
 | `int1_phase_margin` (`signoff/integrator1.toml`), integrator1 alone | at least 60 deg | met at every corner, with zero DRC errors and an LVS match | extracted | met |
-| `logic_bench`: failures of the self-checking testbench | 0 | 0 (16 cases) | controller RTL around the model | met |
+| `logic_bench`: failures of the self-checking testbench | 0 | 0 (17 cases) | controller RTL around the model | met |
 | `logic_reset`: outputs unknown after reset with the clock held | 0 | 0 | controller RTL | met |
-| flow, worst slack with a 5% derate | at least 0 ns | setup 0.83 ns and hold 0.27 ns at ss_100C_1v60, setup 4.97 ns and hold 0.09 ns at ff_n40C_1v95 | routed sky130hd controller | met |
+| flow, worst slack with a 5% derate | at least 0 ns | setup 0.63 ns and hold 0.29 ns at ss_100C_1v60, setup 4.90 ns and hold 0.10 ns at ff_n40C_1v95 | routed sky130hd controller | met |
 | `flow_route`: detailed router's violations | 0 | 0 | routed sky130hd controller | met |
 
-The ideal figure of a 1024-point record spreads about 6 dB with the tone's phase, so it is not the loop's SQNR
-(49.0 to 49.9 dB over 2^16 points). With the enlarged bias core the transistor record gives 52.3 dB against 47.4 dB
-from the ideal loop fed the same instants, where the earlier core gave 46.5 dB against 49.6 dB, so the short
-record's figure moves by several dB with small changes of the loop's state and only the model's 2^16-point
-figure is read as the SNDR. The transistor tone has not been run at ss_cold.
+The powered-down current counts the analog transistors only. The routed controller's leakage and its timing at
+the cold slow library are not in these rows yet. The ideal figure of a 1024-point record spreads about 5 dB with
+the tone's phase, so only the model's 2^16-point figure is read as the SNDR. The 8192-cycle transistor tones of
+`make long-tone` give 49.36 dB at tt and 49.95 dB at ss_cold against the ideal loop's means over 16 phases of
+49.80 and 49.40 dB (run on the circuits of 17526ee, see `doc/design_notes.rst`).
 
-All four planted faults were caught in that run: `trim_bits_swapped` by `trim_bit_weights` (15.3 LSB),
-`ota1_bias_unit_missing` by `sndr` (36.4 dB at ss_cold), `bracket_keeps_larger` by `logic_bench` (9 failures) and
-`ci_unit_unwired` by integrator1's LVS.
+All five planted faults were caught in that run: `trim_bits_swapped` by `trim_bit_weights` (15.3 LSB),
+`ota1_bias_unit_missing` by `sndr` (44.95 dB at ss_cold), `bias_startup_one_shot` by `bias_restart` (no core
+current and no bias good after the ramp at tt, ss_cold and ff_cold; at ss_hot leakage starts the core),
+`bracket_keeps_larger` by `logic_bench` (10 failures) and `ci_unit_unwired` by integrator1's LVS.
 
-The whole wake and trim search was run once on transistors at tt with the controller RTL in ngspice
-(`make calibrate`, outside CI) with a -5 mV offset applied at the first integrator. It ended at code 26 with
--0.06 mV left and READY 17.63 us after EN, and the model of the same case at code 26 with 0.02 mV left. The
-comparison is in `doc/design_notes.rst`.
+The whole wake and trim search on transistors (`make calibrate`, outside CI) was last run before the bias core
+was enlarged and has not been repeated on these circuits.
 
-The crossings of the supply, temperature and passive ranges that the four corners miss were run once with
-`make crossings`, outside CI. Their table is in `doc/design_notes.rst`. Two rows miss there and stand in
-`signoff/pending`.
+The crossings of the supply, temperature and passive ranges that the four corners miss were run with
+`make crossings` on commit 4953e72, outside CI. Their table is in `doc/design_notes.rst`. Two rows miss there and
+stand in `signoff/pending`.
 
 ## Blocks
 
@@ -123,8 +125,8 @@ current is (2c - 63) I_u, so it has no zero code and its centre lies between cod
 The real-number model in `model/` (one SystemVerilog module a block) runs in Icarus with the controller RTL and
 carries the long records: the 2^16-point tone, the trim search under mismatch and the DC density beside the
 transistors. Its parameters are measured at the corner and sample being judged by `sdm/model_params.py`, on small
-netlists of the listed cells: each OTA's static transfer as loaded in the core, the first integrator's settling
-error at four step sizes, the trim DAC's input-referred offset at all 64 codes, the comparator's offset and
+netlists of the listed cells: each OTA's static transfer as loaded in the core, each integrator's settling
+error against the step size, read at the end of a normal integration phase, the trim DAC's input-referred offset at all 64 codes, the comparator's offset and
 hysteresis, the noise of both phases (an estimate from .noise) and the wake time. Figures from the model are
 marked so.
 
@@ -138,16 +140,19 @@ The configuration is `signoff/modulator.toml`. It includes `signoff/modulator.li
 the specification, and adds the project's own rows from the design review (`doc/design_review.rst`): the trim
 polarity, step and bit weights, each OTA's gain over its swing and common-mode control, the clock generator's
 gaps and the comparator's decision time, OTA1's output common mode with the trim DAC attached, the trim rows
-under fixed-seed mismatch (8 samples at tt and ss_cold) and the supply current of the operating point that the
-whole-modulator testbenches start from.
+under fixed-seed mismatch (8 samples at tt and ss_cold), the second integrator's settling 4 ns into p2 and at the
+comparator's decision (`int2_settle`), the first integrator's settling in 8 fixed-seed samples at ss_cold and
+ss_hot, the bias core's restart after a supply ramp and a dip with bias good (`bias_restart`), and the supply
+current of the operating point that the whole-modulator testbenches start from.
 
 The model testbenches are `model` (SNDR and enable to READY at every corner) and `model_offset` (the trimmed and
 untrimmed offset, 8 fixed-seed samples at every corner), and `dc` adds the model's density beside the transistors'.
 The controller has `logic_bench` (a self-checking testbench around the model), `logic_reset` (every output known
 after a reset with the clock held) and `flow` (`flow/run.py`, the PDK's stock OpenROAD flow for sky130hd with the
-worst slack at the slow and fast corners and the detailed router's violations). Four faults are planted, each a
-patch in `tests/faults/`: two in circuits (`trim_bits_swapped`, caught by `trim_bit_weights`, and
-`ota1_bias_unit_missing`, one of OTA1's two bias units left out, caught by the model's `sndr`), one in the layout
+worst slack at the slow and fast corners and the detailed router's violations). Five faults are planted, each a
+patch in `tests/faults/`: three in circuits (`trim_bits_swapped`, caught by `trim_bit_weights`,
+`ota1_bias_unit_missing`, one of OTA1's two bias units left out, caught by the model's `sndr`, and
+`bias_startup_one_shot`, the first release's start-up that fires only at EN rising, caught by `bias_restart`), one in the layout
 (`ci_unit_unwired`, caught by integrator1's LVS) and one in the controller (`bracket_keeps_larger`, caught by
 `logic_bench`).
 
@@ -177,6 +182,7 @@ and `make tone` install the Python packages of `requirements.txt` (numpy, scipy,
 | `make extract` | extracts integrator1 with `signoff extract` and merges its fingers into `build/extracted/integrator1_merged.spice` |
 | `make layout-png` | writes `doc/integrator1_layout.png` from the GDS |
 | `make crossings` | runs each block's shortest testbench at the three crossings of `sweeps/crossings.toml` (outside CI) |
+| `make long-tone` | runs the tone on an 8192-cycle record at tt and ss_cold with the ideal loop's figure over 16 phases, about 90 minutes (outside CI) |
 | `make tone` | runs the modulator on the -6 dBFS tone at tt and writes `doc/tone_spectrum.png` |
 | `make check` | installs the Python packages, runs the Python tests, prints `signoff/pending` and runs `signoff run` on every configuration |
 | `make sweep` | runs the model at every corner, then SNDR against amplitude at tt and at the corner with the lowest SNDR (outside CI) |
@@ -195,35 +201,41 @@ and `model_budget.py`, which reruns the model with one non-ideality at a time. `
 The whole modulator holds about 340 MOSFETs and 42 MIM units in its schematic, and the extracted integrator1 adds
 775 wiring capacitors. The whole-modulator testbenches start from an operating point with EN high and RST high, so
 only the wake testbench simulates the wake. Each prints the supply current of that operating point, and a bias
-core at zero current fails it. The CI run above took 25.1 minutes of wall time on 8 cores, about 170 CPU-minutes,
-while two typical `dc` runs and the end of a `make calibrate` run shared the machine for its first minutes. Each
-ngspice run is one thread, so its CPU time is its wall time. The flow runs OpenROAD on two threads. A second
-`.ci/run` on a clean clone of the next commit (datasheet and plot scripts), with the machine otherwise idle, took
-21.6 minutes and printed the same figures.
+core at zero current fails it. The CI run above took 25.9 minutes of wall time on 8 cores, about 183 CPU-minutes,
+with nothing else on the machine. Each ngspice run is one thread, so its CPU time is its wall time. The flow runs
+OpenROAD on two threads.
 
-| Testbench | Runs | Wall time, all runs | Longest run |
-|---|---|---|---|
-| `dc` (transistors, then the model's parameters and density) | 12 | 91.3 min | 9.3 min (ff_cold, -0.3 V) |
-| `model_offset` (8 samples at each corner) | 32 | 16.5 min | 0.8 min |
-| `wake` | 4 | 14.4 min | 4.7 min (ff_cold) |
-| `tone` | 1 | 11.4 min | 11.4 min (tt) |
-| `model` | 4 | 7.0 min | 1.8 min (tt) |
-| `trim_sign` | 1 | 6.7 min | 6.7 min (tt) |
-| `trim` (with 16 mismatch runs) | 20 | 6.1 min | 0.4 min |
-| `flow` | 1 | 5.4 min | 5.4 min |
-| `clock_gaps` | 4 | 4.7 min | 1.3 min |
-| `int1_settle` | 4 | 2.0 min | 0.6 min |
-| `powerdown`, `ota1_loop`, `ota2_loop`, `comparator`, `trimref_loop` | 20 | 2.0 min | 0.2 min |
-| `logic_bench`, `logic_reset` | 2 | 0.1 min | 0.1 min |
-| planted faults of `signoff/modulator.toml` | 3 | 1.9 min wall | |
-| `signoff/integrator1.toml` (DRC, LVS, extraction, its row and fault) | | under 1 min | |
+| Testbench | Limit | Runs | Wall time, all runs | Longest run |
+|---|---|---|---|---|
+| `dc` (transistors, then the model's parameters and density) | 20 min | 12 | 82.0 min | 9.2 min (ff_cold, -0.3 V) |
+| `wake` | 15 min | 4 | 16.1 min | 4.6 min (ff_cold) |
+| `int1_settle` (with 16 mismatch runs) | 10 min | 20 | 13.9 min | 0.8 min |
+| `model_offset` (8 samples at each corner) | 5 min | 32 | 13.1 min | 0.5 min |
+| `tone` | 20 min | 1 | 10.9 min | 10.9 min (tt) |
+| `int2_settle` | 10 min | 4 | 8.7 min | 2.3 min (ff_cold) |
+| `trim` (with 16 mismatch runs) | 5 min | 20 | 6.7 min | 0.4 min |
+| `trim_sign` | 15 min | 1 | 6.5 min | 6.5 min (tt) |
+| `model` | 10 min | 4 | 5.3 min | 1.4 min (ff_cold) |
+| `clock_gaps` | 5 min | 4 | 4.4 min | 1.1 min |
+| `flow` | 15 min | 1 | 3.8 min | 3.8 min |
+| `bias_restart` | 20 min | 4 | 1.7 min | 0.4 min (ff_cold) |
+| `powerdown`, `ota1_loop`, `ota2_loop`, `comparator`, `trimref_loop` | 5 min | 20 | 2.1 min | 0.2 min |
+| `logic_bench`, `logic_reset` | 5 min | 2 | 0.1 min | 0.1 min |
+| planted faults of `signoff/modulator.toml` | | 4 | 2.6 min wall | |
+| `signoff/integrator1.toml` (DRC, LVS, extraction, its row and fault) | | | under 1 min | |
 
-The times are read from the file times of that run's folders. On 2 cores the 170 CPU-minutes would take about
-85 minutes, an estimate that was not run.
+The times are read from the file times of that run's folders. Every run but the tone finished within half of its
+limit. The tone took 10.9 minutes against its 20-minute limit while the other runs shared the machine, and 10.7
+minutes alone on the same machine (`signoff sim signoff/modulator.toml tone --corner tt` on the same clone), so
+it misses the aim of half its limit by 0.7 minutes. A larger truncation or relative tolerance would cut it by a
+quarter but changes the settling that the record sees (`doc/design_notes.rst`), so it was not taken. On 2 cores the 183 CPU-minutes would take about 95 minutes, an estimate
+that was not run.
 
 ## Open items
 
-Every row of `signoff/modulator.toml` is met. The two rows missed at the crossings (`make crossings`, run before
-the bias core's devices were enlarged and not repeated) stand in `signoff/pending`. The stretch row `sndr_stretch`
-(52 dB) is missed by the loop itself, whose ideal figure on the same record is 49.6 dB, and gates nothing. The
-`make calibrate` run and the datasheet's curves were made before the bias core's devices were enlarged.
+Every row of `signoff/modulator.toml` and `signoff/integrator1.toml` is met. Two rows miss at the crossings
+(`make crossings`, outside CI) and stand in `signoff/pending`: OTA1's gain over its swing at ff_hot_lowv (49.0 dB
+against 50 dB) and OTA1's output common mode with the trim DAC at ss_cold_rclow (20.5 mV against 20 mV). The
+stretch row `sndr_stretch` (52 dB) is missed by the loop itself, whose ideal figure on the same record is 49.6 dB,
+and gates nothing. The `make calibrate` run and the datasheet's results table and curves were made before this
+release's circuits and have not been repeated.
