@@ -54,8 +54,8 @@ xgct a2 calb gct VDD VSS clockgen_nor2 wn=1.5 wp=6        $ P1DCALB pre-driver
 xgcb d1 CAL gcb VDD VSS clockgen_nand2 wn=3 wp=8         $ P1DCAL pre-driver, fast rise ends p1d
 
 * Phase 1 drivers
-xo1 a2 P1 VDD VSS clockgen_inv wn=3 wp=12                $ four NMOS 3/0.15 gates, wire and the comparator
-xo1b a1 P1B VDD VSS clockgen_inv wn=4 wp=11              $ four PMOS 6/0.15 gates and wire
+xo1 a2 P1 VDD VSS clockgen_inv wn=3 wp=12                $ the comparator and wire
+xo1b a1 P1B VDD VSS clockgen_inv wn=4 wp=11              $ top-plate PMOS gates of both integrators and wire
 xo1d d2 P1D VDD VSS clockgen_inv wn=4 wp=11              $ four NMOS gates and wire
 xo1db d1 P1DB VDD VSS clockgen_inv wn=4 wp=11            $ four PMOS gates and wire
 xo1i gib P1DIN VDD VSS clockgen_inv wn=4 wp=11           $ four NMOS gates, wire and xf1
@@ -79,8 +79,8 @@ xgnt b2 D gnt VDD VSS clockgen_nor2 wn=1.5 wp=6           $ P2DNB pre-driver
 xgnb e1 db gnb VDD VSS clockgen_nand2 wn=4 wp=8          $ P2DN pre-driver
 
 * Phase 2 drivers
-xo2 b2 P2 VDD VSS clockgen_inv wn=3 wp=12                $ four NMOS gates and wire, fast rise
-xo2b b1 P2B VDD VSS clockgen_inv wn=4 wp=11              $ four PMOS gates and wire
+xo2 b2 P2 VDD VSS clockgen_inv wn=3 wp=12                $ wire, fast rise
+xo2b b1 P2B VDD VSS clockgen_inv wn=4 wp=11              $ top-plate PMOS gates of both integrators and wire
 xo2p gpb P2DP VDD VSS clockgen_inv wn=4 wp=11            $ four NMOS gates, wire and xf2
 xo2pb gpt P2DPB VDD VSS clockgen_inv wn=4 wp=11          $ four PMOS gates and wire
 xo2n gnb P2DN VDD VSS clockgen_inv wn=4 wp=11            $ four NMOS gates, wire and xf2
