@@ -450,7 +450,7 @@ def transfer(folder, kit):
 
 # Settling of both integrators over the step size
 
-def settle_plan(steps, reference_v=0.6):
+def settle_plan(steps):
     """Clock, input and decision waveforms with one long integration phase per step.
 
     Each step is a differential input and a decision bit. Times are in seconds, the clock and
@@ -486,16 +486,14 @@ def settle_plan(steps, reference_v=0.6):
 
 def settle_table(sizes, errors):
     """Error against step size, sizes rising; steps closer than SETTLE_MERGE_V are averaged."""
-    order = np.argsort(sizes)
-    table_sizes, table_errors, group = [], [], []
-    for index in order:
-        if group and sizes[index] - sizes[group[0]] > SETTLE_MERGE_V:
-            table_sizes.append(float(np.mean([sizes[item] for item in group])))
-            table_errors.append(float(np.mean([errors[item] for item in group])))
-            group = []
-        group.append(index)
-    table_sizes.append(float(np.mean([sizes[item] for item in group])))
-    table_errors.append(float(np.mean([errors[item] for item in group])))
+    groups = []
+    for index in np.argsort(sizes):
+        if groups and sizes[index] - sizes[groups[-1][0]] <= SETTLE_MERGE_V:
+            groups[-1].append(index)
+        else:
+            groups.append([index])
+    table_sizes = [float(np.mean([sizes[item] for item in group])) for group in groups]
+    table_errors = [float(np.mean([errors[item] for item in group])) for group in groups]
     if len(table_sizes) < 2:
         raise SystemExit("settle: fewer than two step sizes")
     return table_sizes, table_errors
