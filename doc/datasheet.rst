@@ -134,7 +134,11 @@ Operating conditions
        supervisor reports
 
 The figures below were simulated with these source impedances and decouplings. The trim DAC's unit current comes
-from VREFP - VREFN across an on-chip resistor, so the trim step follows the reference difference.
+from VREFP - VREFN across an on-chip resistor, so the trim step follows the reference difference. At the
+modulator's input one code is worth about 1.35 mV (``trim_sign``: 84.8 mV from code 0 to code 63 at tt, extracted
+integrator1, CI run of commit 6884872), so the trim spans about +-42 mV at the input and the offset left after an
+exact search is up to about 0.67 mV. The ``trim`` testbench and the model's trim table measure OTA1's own offset in
+DC unity feedback, where a code is about 1 mV, and the model reads the offset after trim on that smaller step.
 
 Wake and calibration
 --------------------
@@ -244,7 +248,7 @@ netlists at the corner and sample it judges. The worst value over tt, ss_hot (1.
      - 77.4 deg
      - ff_cold
      - schematic
-   * - trim range, smaller side
+   * - trim range, smaller side, OTA1's offset in DC unity feedback
      - at least 24 mV
      - 28.2 mV
      - ff_cold
@@ -264,10 +268,10 @@ netlists at the corner and sample it judges. The worst value over tt, ss_hot (1.
      - 0.27 uA
      - ff_cold
      - extracted integrator1
-   * - controller slack, slow and fast, 5% derate
+   * - controller slack with a 5% derate, timed at ss_100C_1v60 and ff_n40C_1v95
      - at least 0 ns
-     - 0.09 ns (hold)
-     - ff_n40C_1v95
+     - 0.09 ns (hold); setup misses at ss_n40C_1v60, which the flow does not time
+     - ff_n40C_1v95; ss_n40C_1v60 for the miss
      - routed sky130hd controller
 
 The amplitude sweep of the ``make datasheet`` run gives, at tt, 49.7 dB at -6 dBFS, 45.0 dB at -12 dBFS and
@@ -298,8 +302,9 @@ devices were enlarged, and the spectrum is that of the corner with the lowest SN
 
 .. figure:: trim_transfer.png
 
-   Input-referred offset against the trim code at tt, from the model's parameter testbench on the bias, the
-   extracted integrator1, the trim reference and the DAC.
+   OTA1's offset in DC unity feedback against the trim code at tt, from the model's parameter testbench on the
+   bias, the extracted integrator1, the trim reference and the DAC. The axis label of this copy reads
+   input-referred offset; at the modulator's input a code is worth about a third more.
 
 .. figure:: int1_settling.png
 
@@ -323,5 +328,8 @@ Integration notes
   where the switch phases do not glitch.
 - The controller's flow constrains ``en`` and ``bias_good`` as asynchronous resets with no hold check. Connect
   ``bias_good`` to BG.
-- ``saturated`` high after READY means that the input offset lies beyond the +-24 mV trim range, and the
-  converter then carries the rest as an offset.
+- ``saturated`` high after READY means that the input offset lies beyond the trim range, about +-42 mV at the
+  input at tt, and the converter then carries the rest as an offset.
+- The controller's RTL misses setup at 100 MHz at the slow cold library (sky130_fd_sc_hd__ss_n40C_1v60, the
+  ss_cold corner), on the paths into floor_code, lower_wins and kept_sum. The flow repairs and times setup at
+  ss_100C_1v60 alone, so time the controller at the cold library in your own flow. The miss is not mended.

@@ -852,9 +852,10 @@ integrators follow their difference equations with the gain of their capacitor r
 read from its measured static transfer, and the charge balance on the summing node,
 u[n+1] = u[n] + a (x - y) + e(u[n]) - (1 + a) e(u[n+1]), is solved by fixed-point iteration. The first
 integrator then keeps the fraction of its step that its settling table gives for that step size, so slewing is
-carried. The comparator has its offset and hysteresis. The trim DAC is the 64-code table of input-referred
-offset, and the noise of both phases is one seeded Gaussian draw a cycle at the input. With ideal parameters
-the model gives the ideal loop of ``sdm/loop.py`` bit for bit (``tests/test_model.py``).
+carried. The comparator has its offset and hysteresis. The trim DAC is the 64-code table of OTA1's offset in DC
+unity feedback, added at the input, and the noise of both phases is one seeded Gaussian draw a cycle at the
+input. With ideal parameters the model gives the ideal loop of ``sdm/loop.py`` bit for bit
+(``tests/test_model.py``).
 
 Each model testbench measures its own parameters at its corner and sample through ``sdm/model_params.py``, which
 writes small decks around the listed cells (bias, extracted integrator1, integrator2, trim reference and DAC,
@@ -1009,6 +1010,11 @@ ABC clock target
 Unconstrained EN
    EN is asynchronous and had no input delay. It has an unclocked input delay of 0 with a 5 ns maximum delay and no
    hold check, and the timing script stops if ``check_setup`` is not clean.
+
+Setup at the slow cold library
+   The flow repairs and times setup at ss_100C_1v60 alone. At ss_n40C_1v60 (the ss_cold corner) the routed
+   controller misses setup at 100 MHz on the paths into floor_code, lower_wins and kept_sum. Not mended yet; the
+   miss stands in ``signoff/pending``.
 
 Calibration on transistors
 --------------------------

@@ -211,7 +211,7 @@ Review of the revised plan
      - Trim weights taken at code 0, where OTA1 carries the whole imbalance, misplace the centre codes by 0.25
        to 1.4 mV, so the model's trimmed offset could pass while the transistors fail.
      - medium
-     - The model takes the input-referred offset at all 64 codes, one transient sweep per corner and sample
+     - The model takes OTA1's offset in DC unity feedback at all 64 codes, one transient sweep per corner and sample
        on the bias, the extracted integrator1, the trim reference and the DAC.
      - ``offset_trimmed`` (model, every corner, 8 samples). Runs.
    * - R15
@@ -346,3 +346,9 @@ and the documents' currency are not mended yet.
      - u2 is read at the comparator's decision in ``int2_settle``, and the model carries the second stage's
        settling. The open-loop agreement bench between the model and the transistors is not built yet.
      - ``int2_settling_decision``; ``make long-tone`` records in the design notes. Runs, outside CI for the tone.
+   * - R30
+     - The documents called the ``trim`` testbench's step input-referred; at the input a code is 1.35 mV
+       (``trim_sign``). The controller misses setup at ss_n40C_1v60, which the flow does not time.
+     - medium
+     - Documents corrected; setup not mended.
+     - ``trim_sign`` (runs); ``signoff/pending``.

@@ -47,17 +47,17 @@ is given with its corner. The datasheet's results table and curves predate this 
 | `int2_settling_decision` (project): error at the comparator's decision | at most 2% | 1.45% (ss_cold) | schematic integrator2, extracted integrator1 | met |
 | `ota1_phase_margin`, `ota2_phase_margin` | at least 60 deg | 70.4 deg (ff_cold), 68.2 deg (ff_cold) | extracted, schematic | met |
 | `ota1_cm_phase_margin`, `ota2_cm_phase_margin` | at least 45 deg | 97.5 and 86.8 deg (ff_cold) | extracted, schematic | met |
-| `trim_range`: signed span from the centre | at least 24 mV | 30.8 mV (ff_cold) | extracted integrator1 | met |
+| `trim_range`: signed span from the centre, of OTA1's offset in DC unity feedback | at least 24 mV | 30.8 mV (ff_cold) | extracted integrator1 | met |
 | `trim_reference_phase_margin` | at least 45 deg | 84.2 deg (ss_cold) | schematic | met |
 | `wake_settling`: bias currents and OTA outputs to 1% | at most 1 us | 0.76 us (ss_cold) | extracted integrator1 | met |
 | `bias_startup`: core current 1 us after enable | at least 1 uA | 7.5 uA (ss_cold) | schematic | met |
 | `bias_restart_*` (project): core current, settling and bias good after a 10 us VDD ramp and a 1 us dip to 1.3 V | at least 1 uA, at most 1 us, at most 1 us | 7.5 uA (ss_cold); 0.20 us (ramp, ss_hot) and 0.44 us (dip, ss_cold); bias good high before VDD is back | extracted integrator1 | met |
 | `trim_sign` (project): density change from code 0 to 63 | at least 48 mV | 84.8 mV (tt) | extracted integrator1 | met |
-| `trim_step` (project) | 0.85 to 1.15 mV | 0.98 mV (ff_cold) to 1.04 mV (ss_cold) | extracted integrator1 | met |
+| `trim_step` (project): OTA1's offset step in DC unity feedback | 0.85 to 1.15 mV | 0.98 mV (ff_cold) to 1.04 mV (ss_cold) | extracted integrator1 | met |
 | `trim_bit_weights` (project) | at most 0.5 LSB | 0.26 LSB (ss_cold) | extracted integrator1 | met |
 | `trim_range_mismatch` (project), 8 samples at tt and ss_cold | at least 24 mV | 29.3 mV (tt, sample 6) | extracted integrator1 | met |
 | `trim_bit_weights_mismatch` (project), 8 samples | at most 0.5 LSB | 0.37 LSB (ss_cold, sample 4) | extracted integrator1 | met |
-| `offset_untrimmed_core` (project), 8 samples | at most 20 mV | 3.9 mV (ss_cold, sample 6) | extracted integrator1 | met |
+| `offset_untrimmed_core` (project): OTA1's offset in DC unity feedback at the centre code, 8 samples | at most 20 mV | 3.9 mV (ss_cold, sample 6) | extracted integrator1 | met |
 | `ota1_gain_over_swing`, `ota2_gain_over_swing` (project) | at least 50 and 45 dB | 50.3 dB (ss_hot), 53.5 dB (ss_cold) | schematic OTAs | met |
 | `ota1_cm_control`, `ota2_cm_control` (project) | at most 30 mV | 17.5 mV (ss_hot), 15.5 mV (ss_hot) | schematic OTAs | met |
 | `ota1_cm_with_dac` (project), codes 0, 32, 63 | at most 20 mV | 17.0 mV (ss_hot) | extracted integrator1 | met |
@@ -68,12 +68,15 @@ is given with its corner. The datasheet's results table and curves predate this 
 | `logic_reset`: outputs unknown after reset with the clock held | 0 | 0 | controller RTL | met |
 | flow, worst slack with a 5% derate | at least 0 ns | setup 0.63 ns and hold 0.29 ns at ss_100C_1v60, setup 4.90 ns and hold 0.10 ns at ff_n40C_1v95 | routed sky130hd controller | met |
 | `flow_route`: detailed router's violations | 0 | 0 | routed sky130hd controller | met |
+| controller setup at ss_n40C_1v60 (the ss_cold corner), not a flow row | at least 0 ns | missed on the paths into floor_code, lower_wins and kept_sum | routed sky130hd controller | missed, in `signoff/pending` |
 
-The powered-down current counts the analog transistors only. The routed controller's leakage and its timing at
-the cold slow library are not in these rows yet. The ideal figure of a 1024-point record spreads about 5 dB with
-the tone's phase, so only the model's 2^16-point figure is read as the SNDR. The 8192-cycle transistor tones of
-`make long-tone` give 49.36 dB at tt and 49.95 dB at ss_cold against the ideal loop's means over 16 phases of
-49.80 and 49.40 dB (run on the circuits of 17526ee, see `doc/design_notes.rst`).
+The powered-down current counts the analog transistors only. The routed controller's leakage is not in these rows
+yet. At the slow cold library (ss_n40C_1v60, the ss_cold corner) the routed controller misses setup at 100 MHz, on
+the paths into floor_code, lower_wins and kept_sum. The flow rows time setup at ss_100C_1v60 alone. The ideal
+figure of a 1024-point record spreads about 5 dB with the tone's phase, so only the model's 2^16-point figure is
+read as the SNDR. The 8192-cycle transistor tones of `make long-tone` give 49.36 dB at tt and 49.95 dB at ss_cold
+against the ideal loop's means over 16 phases of 49.80 and 49.40 dB (run on the circuits of 17526ee, see
+`doc/design_notes.rst`).
 
 All five planted faults were caught in that run: `trim_bits_swapped` by `trim_bit_weights` (15.3 LSB),
 `ota1_bias_unit_missing` by `sndr` (44.95 dB at ss_cold), `bias_startup_one_shot` by `bias_restart` (no core
@@ -119,16 +122,21 @@ CMI), and is included by the testbenches.
 | CLKD | out | clock for the controller, in the middle of p2 |
 | BG | out | bias good: the bias core carries more than half its current; clears the controller with EN |
 
-Raising the trim code by one lowers the input-referred offset by one step (about 1 mV). The DAC's differential
-current is (2c - 63) I_u, so it has no zero code and its centre lies between codes 31 and 32.
+Raising the trim code by one lowers the offset at the modulator's input by about 1.35 mV (`trim_sign`, 84.8 mV
+from code 0 to code 63 at tt), so the span at the input is about ±42 mV and the offset left after an exact search
+is up to about 0.67 mV. The `trim` testbench and the model's trim table measure OTA1's own offset in DC unity
+feedback, where a code is about 1 mV (`trim_step`), so the rows of that testbench (`trim_range`, `trim_step`,
+`trim_bit_weights`, `offset_untrimmed_core` and their mismatch rows) are in those units, and the model reads the
+offset after trim (`offset_trimmed`) on that smaller step. The DAC's differential current is (2c - 63) I_u, so it
+has no zero code and its centre lies between codes 31 and 32.
 
 The real-number model in `model/` (one SystemVerilog module a block) runs in Icarus with the controller RTL and
 carries the long records: the 2^16-point tone, the trim search under mismatch and the DC density beside the
 transistors. Its parameters are measured at the corner and sample being judged by `sdm/model_params.py`, on small
-netlists of the listed cells: each OTA's static transfer as loaded in the core, each integrator's settling
-error against the step size, read at the end of a normal integration phase, the trim DAC's input-referred offset at all 64 codes, the comparator's offset and
-hysteresis, the noise of both phases (an estimate from .noise) and the wake time. Figures from the model are
-marked so.
+netlists of the listed cells: each OTA's static transfer as loaded in the core, each integrator's settling error
+against the step size, read at the end of a normal integration phase, OTA1's offset in DC unity feedback at
+all 64 trim codes, the comparator's offset and hysteresis, the noise of both phases (an estimate from
+.noise) and the wake time. Figures from the model are marked so.
 
 ## Sign-off
 
@@ -233,9 +241,11 @@ that was not run.
 
 ## Open items
 
-Every row of `signoff/modulator.toml` and `signoff/integrator1.toml` is met. Two rows miss at the crossings
-(`make crossings`, outside CI) and stand in `signoff/pending`: OTA1's gain over its swing at ff_hot_lowv (49.0 dB
-against 50 dB) and OTA1's output common mode with the trim DAC at ss_cold_rclow (20.5 mV against 20 mV). The
-stretch row `sndr_stretch` (52 dB) is missed by the loop itself, whose ideal figure on the same record is 49.6 dB,
-and gates nothing. The `make calibrate` run and the datasheet's results table and curves were made before this
-release's circuits and have not been repeated.
+Every row of `signoff/modulator.toml` and `signoff/integrator1.toml` is met. At the slow cold library
+(ss_n40C_1v60, the ss_cold corner) the routed controller misses setup at 100 MHz, on the paths into floor_code,
+lower_wins and kept_sum. The flow rows time setup at ss_100C_1v60 alone. This miss is not mended and stands in
+`signoff/pending`. Two rows miss at the crossings (`make crossings`, outside CI) and stand in `signoff/pending`:
+OTA1's gain over its swing at ff_hot_lowv (49.0 dB against 50 dB) and OTA1's output common mode with the trim DAC
+at ss_cold_rclow (20.5 mV against 20 mV). The stretch row `sndr_stretch` (52 dB) is missed by the loop itself,
+whose ideal figure on the same record is 49.6 dB, and gates nothing. The `make calibrate` run and the datasheet's
+results table and curves were made before this release's circuits and have not been repeated.
