@@ -270,7 +270,7 @@ netlists at the corner and sample it judges. The worst value over tt, ss_hot (1.
      - extracted integrator1
    * - controller slack with a 5% derate, timed at ss_100C_1v60 and ff_n40C_1v95
      - at least 0 ns
-     - 0.09 ns (hold); setup misses at ss_n40C_1v60, which the flow does not time
+     - 0.09 ns (hold); the current RTL misses setup at ss_n40C_1v60, which the flow does not time
      - ff_n40C_1v95; ss_n40C_1v60 for the miss
      - routed sky130hd controller
 

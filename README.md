@@ -71,12 +71,10 @@ is given with its corner. The datasheet's results table and curves predate this 
 | controller setup at ss_n40C_1v60 (the ss_cold corner), not a flow row | at least 0 ns | missed on the paths into floor_code, lower_wins and kept_sum | routed sky130hd controller | missed, in `signoff/pending` |
 
 The powered-down current counts the analog transistors only. The routed controller's leakage is not in these rows
-yet. At the slow cold library (ss_n40C_1v60, the ss_cold corner) the routed controller misses setup at 100 MHz, on
-the paths into floor_code, lower_wins and kept_sum. The flow rows time setup at ss_100C_1v60 alone. The ideal
-figure of a 1024-point record spreads about 5 dB with the tone's phase, so only the model's 2^16-point figure is
-read as the SNDR. The 8192-cycle transistor tones of `make long-tone` give 49.36 dB at tt and 49.95 dB at ss_cold
-against the ideal loop's means over 16 phases of 49.80 and 49.40 dB (run on the circuits of 17526ee, see
-`doc/design_notes.rst`).
+yet, and its setup miss at the slow cold library is under Open items. The ideal figure of a 1024-point record
+spreads about 5 dB with the tone's phase, so only the model's 2^16-point figure is read as the SNDR. The
+8192-cycle transistor tones of `make long-tone` give 49.36 dB at tt and 49.95 dB at ss_cold against the ideal
+loop's means over 16 phases of 49.80 and 49.40 dB (run on the circuits of 17526ee, see `doc/design_notes.rst`).
 
 All five planted faults were caught in that run: `trim_bits_swapped` by `trim_bit_weights` (15.3 LSB),
 `ota1_bias_unit_missing` by `sndr` (44.95 dB at ss_cold), `bias_startup_one_shot` by `bias_restart` (no core
